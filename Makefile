@@ -5,7 +5,7 @@ KLAYOUT_VERSION := 0.30.8
 NUMPY_VERSION := 2.1.3
 SCIPY_VERSION := 1.14.1
 
-.PHONY: all build zap signoff test check pending plots layout merged rules geometry overlap generated agreement crossings clean
+.PHONY: all build zap signoff test check pending plots layout merged model rules geometry overlap generated agreement crossings clean
 
 LEAVES := diode_up diode_down rc_detector clamp_driver rail_clamp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -14,7 +14,7 @@ all: check
 
 # TOOLS AND NETLISTS
 build:
-	@for tool in ngspice magic signoff python3 patch; do \
+	@for tool in ngspice magic openvaf signoff python3 patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
@@ -40,6 +40,16 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_fingers.py cells/%.spice
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# VERILOG-A MODEL
+# OpenVAF compiles each block of the model into an OSDI library that ngspice loads.
+MODELS := esd_diode esd_clamp esd_trigger
+
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: models/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
 # OWN LAYOUT CHECKS
 # LU.b, wide-metal spacing and the guard-ring distance on every drawn cell.
@@ -79,7 +89,7 @@ zap: build merged
 	signoff sim signoff/rx_pad.toml hbm_nd --corner tt
 
 # SIGN-OFF, EVERY CONFIGURATION
-signoff: build layout merged
+signoff: build layout merged model $(VENV)/bin/pytest
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -106,7 +116,7 @@ build/plotvenv/bin/python:
 	python3 -m venv build/plotvenv
 	build/plotvenv/bin/pip install --quiet matplotlib==3.9.2
 
-plots: build build/plotvenv/bin/python build/layout/rx_core.gds $(VENV)/bin/pytest
+plots: build merged build/plotvenv/bin/python build/layout/rx_core.gds $(VENV)/bin/pytest
 	build/plotvenv/bin/python scripts/plot_curves.py
 	$(VENV)/bin/python scripts/plot_layout.py build/layout/rx_core.gds doc/plots/rx_core.png
 

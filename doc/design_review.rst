@@ -46,8 +46,8 @@ review of the revised plan.
      - Diodes are sized with the process figures (0.62 fF/um for the NMOS diode, 0.52 fF/um for
        the PMOS diode). The overlap that the cards miss is added beside each diode as an
        explicit capacitance (see R3).
-     - pad_cap and bandwidth at every corner; the extracted overlap comparison waits for the
-       diode layouts and stays pending.
+     - pad_cap and bandwidth at every corner; the extracted overlap against the process
+       specification in the note "Extracted diode capacitance against the process specification".
    * - DR4
      - ND zap at ss_hot: at the real 1.22 A peak, R_sp rises 1.35 times from 27 to 105 C and the
        buses 1.27 times, so a 70 um diode_down with a 15 mm clamp reaches about 4.1 V.
@@ -75,8 +75,11 @@ review of the revised plan.
      - 4 kV in PS mode drives the gate-grounded hv NMOS of diode_down toward its 5.3 V
        breakdown, which no model here covers.
      - minor
-     - The model bench will print a pad above 5.3 V as outside the models' validity.
-     - model bench (not built yet, listed as pending).
+     - The model bench prints ps_4kv_beyond_breakdown and nd_4kv_beyond_breakdown (1 above
+       5.3 V) and a note beside the 4 kV figure whenever the pad passes 5.3 V.
+     - the model bench's ps_4kv_v and nd_4kv_v at every corner, stretch rows ps_4kv_model and
+       nd_4kv_model. In the CI run of commit CIRUN both flags are 1 at ss_hot (5.568 and 5.872 V)
+       and 0 at the other corners (at most 4.565 V).
    * - DR8
      - Magic may extract one PSP instance per clamp finger, so an extracted HBM run could
        take several minutes and break the CI time.
@@ -188,8 +191,13 @@ review of the revised plan.
    * - DR15
      - The model's trigger law does not describe the landed driver's release through HOLD.
      - minor
-     - Carried by the Verilog-A model, which is not built yet.
-     - listed in signoff/pending until the model bench exists.
+     - The model's trigger (models/esd_trigger.va) turns on below ratio_on of a rail above vtrip,
+       holds until TRIG passes a release ratio that rises as the rail collapses, and lets go
+       through the HOLD path once GATE falls below vhold. The release law is fitted at each
+       corner on steps through 4 and 20 ohm; the on-time bench's 10 ohm is not among them.
+     - model_release_agreement at ss_cold and ff_hot (the model's on-time against the
+       transistors', at most 20 %). In the CI run of commit CIRUN: 2.644 % at ss_cold (1872
+       against 1923 ns) and 6.579 % at ff_hot (1214 against 1299 ns).
    * - DR16
      - Plain ng=1 with m gives every diode finger its own drain, 28 fF more at the pad.
      - serious

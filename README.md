@@ -18,14 +18,20 @@ driven into breakdown. The main figure is at most 120 fF at the pad while holdin
 
 Every block is drawn (layout/, Magic Tcl from the kit's device generators), and rx_core places the
 five of them with the PAD landing and the rail buses (doc/plots/rx_core.png). The sign-off of
-rx_pad simulates each leaf from its own extraction.
+rx_pad simulates each leaf from its own extraction. A Verilog-A model of the diodes, the clamp and
+its trigger (models/), fitted at each corner on the extracted leaves, carries the 4 kV record.
+
+The datasheet for a designer who places the pad is doc/datasheet.md: ports, operating range,
+every row at every corner, the model, the main curves and the open items.
 
 ## Results
 
 Each row of the specification at each corner, from one `signoff run signoff/rx_pad.toml`. The
 configuration is of kind models; its leaves are simulated from the merged Magic extraction of their
-drawn layouts, and the Source column says so for every row. The run ends SIGNOFF OPEN: nd_2kv at
-ss_hot (4.07 V in the run below) and the Verilog-A model's agreement row stand in signoff/pending. The leakage bench
+drawn layouts, and the Source column says so for every row; the model's rows say model. The run ends
+SIGNOFF OPEN: nd_2kv at ss_hot (4.07 V in the run below) stands in signoff/pending, and the 4 kV
+stretch rows miss 5.0 V at ss_hot on the model, which gates nothing and is listed there too. The
+leakage bench
 runs at 105 C at every corner's process and supply, and standby_every_corner is a recorded row of
 the project's own that gates nothing.
 
@@ -81,6 +87,7 @@ Every figure that the benches print, from the same run:
 | The tests: layouts, own rule and geometry checks, `signoff run` on every configuration in signoff/, the PAD capacitance agreement, the project's own tests, the pending list | `make check` |
 | The crossings outside CI, which rewrite doc/crossings.md | `make crossings` |
 | The plots of doc/plots | `make plots` |
+| The Verilog-A model, compiled with OpenVAF into build/model/ | `make model` |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -88,8 +95,8 @@ failed is on the pending list, signoff/pending, which `make check` prints. `make
 SIGNOFF FAIL or SIGNOFF ERROR.
 
 CI (.ci/run) installs make, patch and python3-venv from Debian, and pytest, klayout, numpy and
-scipy into build/venv, and expects ngspice 45, Magic and signoff on PATH, as the machine provides
-them. It runs `make check`, which took 5 min 52 s of wall time on a clean clone of commit 16e92af on this machine (8 cores, one ngspice thread per run).
+scipy into build/venv, and expects ngspice 45, Magic, OpenVAF and signoff on PATH, as the machine
+provides them. It runs `make check`, which took 5 min 52 s of wall time on a clean clone of commit 16e92af on this machine (8 cores, one ngspice thread per run).
 
 ## Blocks
 
@@ -116,6 +123,9 @@ spreading resistance R_sp of the drawn contacts, finger metal and via stack in s
 | cells/rx_pad_geometry.spice: R_sp per diode, bus and pad strap resistance at three interconnect corners, the PAD metal outside the leaves | `make geometry` (scripts/geometry.py on build/layout/rx_core.gds) | `make generated` in check |
 | cells/pad_overlap.spice: the gate overlap added beside each diode | `make overlap` (scripts/overlap_adder.py on the drawn diodes) | `make generated` in check |
 | build/merged/CELL.spice: each leaf's extraction with parallel fingers merged | `make merged` (signoff extract, then scripts/merge_fingers.py) | signoff's match of an extracted netlist |
+| build/model/*.osdi: the compiled model | `make model` (OpenVAF on models/*.va) | loaded by the model bench |
+| fit.spice in each model run folder: the model cards fitted at that corner | scripts/model_bench.py | the model bench's own comparisons |
+| the results tables of README.md and doc/datasheet.md | scripts/results_table.py on a run's spec folder | not in CI |
 | doc/crossings.md | `make crossings` (scripts/crossings_doc.py) | not in CI |
 | doc/plots/*.png | `make plots` | not in CI |
 
@@ -124,7 +134,7 @@ spreading resistance R_sp of the drawn contacts, finger metal and via stack in s
 - scripts/layout_rules.py on every drawn cell: LU.b, the wide-metal spacing rules and the guard-ring distance.
 - scripts/geometry.py on rx_core: every cut, stripe end, bus and strap segment against its pulsed limit (doc/current_density.md).
 - scripts/pad_cap_agreement.py: rx_core's extracted PAD capacitance against the diodes' own plus the adders and the outside metal, within 5 % at every corner.
-- Planted faults: guard_ring_too_close (diode_down drawn with a 5 um guard distance) must fail the rule script, and detector_cap_small (the drawn detector's capacitor at 4.8 um) must fail the detector row. detector_rc_swapped, which patches the detector's netlist alone, no longer reaches a row now that the detector is extracted, and stands in signoff/pending as a miss.
+- Planted faults: guard_ring_too_close (diode_down drawn with a 5 um guard distance) must fail the rule script, detector_cap_small (the drawn detector's capacitor at 4.8 um) must fail the detector row, and clamp_quarter_fingers (the clamp drawn and written with 200 pairs of fingers) must fail the model's own 2 kV row, ps_2kv_model. detector_rc_swapped, which patches the detector's netlist alone, no longer reaches a row now that the detector is extracted, and stands in signoff/pending as a miss.
 - The tests under tests/ (pytest) for every script.
 
 ## Benches
@@ -140,6 +150,7 @@ spreading resistance R_sp of the drawn contacts, finger metal and via stack in s
 | standby | VDD ramped to vdd, PAD at 0.6 V, 50 us transient | idd_na (mean of the last 5 us) |
 | leakage | PAD swept 0 to 1.2 V at 105 C | ipad_na, the largest magnitude of either sign |
 | detector | rc_detector loaded by clamp_driver and the clamp gate, 1 ns VDD edge | tau_us |
+| model | a command (scripts/model_bench.py): block fits of the Verilog-A model at the corner, then hbm_ps at 2 kV on model and transistors, hbm_ps and hbm_nd at 4 kV on the model, and on_time on both at ss_cold and ff_hot | ps_error_pct, ps_model_v, ps_4kv_v, nd_4kv_v with a flag above 5.3 V, release_error_pct, the fitted parameters |
 | junction_branch | 0.3 A and 1.22 A forced into each junction branch at -40, 27 and 105 C | the junction voltages |
 | diode_up_cap, diode_down_cap, diode_*_overlap | one drawn diode at 0.6 V | cpad_ff, cdg_ff_per_um |
 | rail_clamp_vds | 1.22 A into the drawn clamp, gate at the drain | vds_v |
@@ -153,13 +164,15 @@ ngspice. This is a recorded figure, not a timed test.
 
 ## Plots
 
-doc/plots/rx_core.png shows the drawn core (`make plots`, scripts/plot_layout.py). doc/plots/hbm_tt.png
-and doc/plots/on_time_tt.png show the zaps and the on-time step at tt; they were made by
-scripts/plot_curves.py from the schematic before the layout existed, and have not been made again
-from the extraction.
+`make plots` (scripts/plot_curves.py and scripts/plot_layout.py) writes doc/plots/ from the benches,
+run through `signoff sim` on the extracted leaves: both 2 kV zaps at ss_hot, the on-time step at
+tt, the pad capacitance from 0 to 1.2 V, the bandwidth curve, the leakage at 105 C, the model's
+4 kV zaps at ss_hot and the drawn core. Each rerun deck must reproduce the figure that signoff
+printed for the same run. The plots are not part of CI.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with the model and its fits.
 - doc/design_review.rst: the review table of the plan, with the run or test that covers each fault.
 - doc/spreading_resistance.md: the high-current junction branch and R_sp counted on the drawn stripes.
 - doc/current_density.md: the pulsed current limits of lines, contacts and vias.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-On the extracted leaves with the drawn buses and pad strap, hbm_nd reads 4.07 V at ss_hot against the 4.0 V row. hbm_ps reads 3.92 V there, and every other corner stays below 3.45 V. The stack at the 1.22 A peak (17.8 ns, probed on the ss_hot run of `signoff run signoff/rx_pad.toml --only spec`):
+On the extracted leaves with the drawn buses and pad strap, hbm_nd reads 4.07 V at ss_hot against the 4.0 V row. hbm_ps reads 3.92 V there, and every other corner stays at or below 3.46 V (ss_cold, 3.457 V in the CI run of commit 16e92af). The stack at the 1.22 A peak (17.8 ns, probed on the ss_hot run of `signoff run signoff/rx_pad.toml --only spec`):
 
 | Part | Drop |
 |---|---|
@@ -13,7 +13,7 @@ On the extracted leaves with the drawn buses and pad strap, hbm_nd reads 4.07 V 
 | rail_clamp, gate at the rail | 1.25 V |
 | pad | 4.07 V |
 
-R_sp is twice the 0.7 V that the plan's stack table allows. Its largest terms are the drain's single contact column and the Via1 to Via4 stack at the kit's high extraction values (22 ohm a contact, 20 ohm a via). A second contact column or a wider drain adds junction area at the pad, and the pad capacitance is already within 2 fF of 120 fF in rx_core.
+R_sp takes 1.6 times the 0.7 V that the stack table of the plan allows. Its largest terms are the drain's single contact column and the Via1 to Via4 stack at the kit's high extraction values (22 ohm a contact, 20 ohm a via). A second contact column or a wider drain adds junction area at the pad, and the pad capacitance is already within 2 fF of 120 fF in rx_core.
 
 ## Attempts
 
