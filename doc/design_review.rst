@@ -78,7 +78,7 @@ review of the revised plan.
      - The model bench prints ps_4kv_beyond_breakdown and nd_4kv_beyond_breakdown (1 above
        5.3 V) and a note beside the 4 kV figure whenever the pad passes 5.3 V.
      - the model bench's ps_4kv_v and nd_4kv_v at every corner, stretch rows ps_4kv_model and
-       nd_4kv_model. In the CI run of commit CIRUN both flags are 1 at ss_hot (5.568 and 5.872 V)
+       nd_4kv_model. In the CI run of commit 31ecfd0 both flags are 1 at ss_hot (5.568 and 5.872 V)
        and 0 at the other corners (at most 4.565 V).
    * - DR8
      - Magic may extract one PSP instance per clamp finger, so an extracted HBM run could
@@ -196,7 +196,7 @@ review of the revised plan.
        through the HOLD path once GATE falls below vhold. The release law is fitted at each
        corner on steps through 4 and 20 ohm; the on-time bench's 10 ohm is not among them.
      - model_release_agreement at ss_cold and ff_hot (the model's on-time against the
-       transistors', at most 20 %). In the CI run of commit CIRUN: 2.644 % at ss_cold (1872
+       transistors', at most 20 %). In the CI run of commit 31ecfd0: 2.644 % at ss_cold (1872
        against 1923 ns) and 6.579 % at ff_hot (1214 against 1299 ns).
    * - DR16
      - Plain ng=1 with m gives every diode finger its own drain, 28 fF more at the pad.
