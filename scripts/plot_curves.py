@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the main curves of rx_pad's datasheet into doc/plots/ (make plots).
-
-Each curve comes from the project's own bench, run by `signoff sim signoff/rx_pad.toml` on the merged
-extraction of the drawn leaves. Where the bench writes no waveform, its run deck is started again in
-build/plots/ with other .save and .control lines, and the curve is checked against the figure that
-signoff printed for the same run. rx_core.png is scripts/plot_layout.py's.
-"""
+"""Plot the datasheet's main curves into doc/plots/ from the benches on the extracted leaves."""
 import re
 import shutil
 import subprocess
