@@ -16,10 +16,8 @@ xoverlap PAD VDD VSS pad_overlap
 
 * HIGH-CURRENT JUNCTIONS
 * Each diode's ESD current takes the junction branch below and R_sp, the diffusion contacts, finger metal
-* and via stack of the drawn stripes. The corner index follows the kit's rppd sheet (wcs, typ, bcs), which
-* goes with the interconnect corner of the same name: high, typical and low.
-.param rsp_corner={(rsh_rppd-260)/26}
-.func by_corner(low, typical, high) {rsp_corner > 0.5 ? high : rsp_corner < -0.5 ? low : typical}
+* and via stack of the drawn stripes.
+.include corner_pick.spice
 .param rsp_up={by_corner(rsp_up_low, rsp_up_typical, rsp_up_high)}
 .param rsp_down={by_corner(rsp_down_low, rsp_down_typical, rsp_down_high)}
 xup_hc PAD_UP vup_a hc_junction_up

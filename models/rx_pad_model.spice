@@ -10,9 +10,7 @@ nclamp VDD_C GATE VSS_C esd_rail_clamp
 ndriver VDD_C VSS_C GATE esd_driver
 
 * RAIL BUSES
-* The same corner pick as rx_pad.
-.param bus_corner={(rsh_rppd-260)/26}
-.func by_corner(low, typical, high) {bus_corner > 0.5 ? high : bus_corner < -0.5 ? low : typical}
+.include ../cells/corner_pick.spice
 rvdd_bus VDD VDD_C {by_corner(rbus_vdd_low, rbus_vdd_typical, rbus_vdd_high)} tc1=3.5e-3
 rvss_bus VSS VSS_C {by_corner(rbus_vss_low, rbus_vss_typical, rbus_vss_high)} tc1=3.5e-3
 .ends rx_pad_model
