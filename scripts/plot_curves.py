@@ -31,7 +31,7 @@ Run = namedtuple("Run", "bench corner folder startup figures")
 def simulate(bench, corners, temp=None, deck=True):
     """Run one bench at the given corners through signoff and return {corner: Run}.
 
-    A command bench (deck=False) leaves its own decks in the run folder and no run.sp.
+    A command bench (deck=False) leaves its own decks and start-up file in the run folder and no run.sp.
     """
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0"]
     if temp is not None:
@@ -52,7 +52,8 @@ def simulate(bench, corners, temp=None, deck=True):
             raise SystemExit(f"plot_curves: signoff printed no figures of {bench} at {corner}")
         folder = run_folder(base / "spec" / bench, corner, temp, deck)
         check_extracted(folder)
-        runs[corner] = Run(bench, corner, folder, base / "spice" / ".spiceinit", figures[corner])
+        startup = base / "spice" / ".spiceinit" if deck else folder / ".spiceinit"
+        runs[corner] = Run(bench, corner, folder, startup, figures[corner])
     return runs
 
 
@@ -90,8 +91,8 @@ def check_extracted(folder):
 
 
 # RERUNS OF A SIGNOFF DECK
-def rerun(run, name, control, save=None, drop=("meas",)):
-    """Start the run's deck again in build/plots/NAME with a .control block of its own.
+def rerun(run, name, control, save=None, drop=("meas",), deck_name="run.sp"):
+    """Start one of the run's decks again in build/plots/NAME with a .control block of its own.
 
     save replaces the deck's .save lines; drop names the dot cards to remove (the measures, and the
     analysis where the control block runs its own). Returns the work folder.
@@ -102,9 +103,9 @@ def rerun(run, name, control, save=None, drop=("meas",)):
     work.mkdir(parents=True)
     shutil.copy(run.startup, work / ".spiceinit")
     shutil.copy(run.folder / "cells.spice", work / "cells.spice")
-    deck = (run.folder / "run.sp").read_text()
+    deck = (run.folder / deck_name).read_text()
     if re.search(r"^\.control", deck, flags=re.MULTILINE | re.IGNORECASE):
-        raise SystemExit(f"plot_curves: {run.folder / 'run.sp'} has a .control block already")
+        raise SystemExit(f"plot_curves: {run.folder / deck_name} has a .control block already")
     for card in drop:
         deck = re.sub(rf"^\.{card} .*\n", "", deck, flags=re.MULTILINE)
     if save is not None:
@@ -112,7 +113,7 @@ def rerun(run, name, control, save=None, drop=("meas",)):
         control = f".save {save}\n{control}"
     deck, count = re.subn(r"^\.end\s*$", lambda _: f"{control}\n.end\n", deck, flags=re.MULTILINE)
     if count != 1:
-        raise SystemExit(f"plot_curves: {run.folder / 'run.sp'} has no single .end line")
+        raise SystemExit(f"plot_curves: {run.folder / deck_name} has no single .end line")
     (work / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(result.stdout + result.stderr)
@@ -301,20 +302,12 @@ def plot_leakage(corners=("tt", "ss_cold", "ss_hot", "ff_hot"), temp=105):
 
 # 4 KV ZAPS ON THE MODEL
 def model_zap(run, name, rail):
-    """Start one of the model bench's 4 kV decks again in its own folder, where its start-up file is."""
-    deck = (run.folder / f"{name}.sp").read_text()
-    deck = re.sub(r"^\.meas .*\n", "", deck, flags=re.MULTILINE)
-    deck = re.sub(r"^\.save .*\n", "", deck, flags=re.MULTILINE)
-    control = (f".save v(PAD) v({rail}) v(xdut.GATE)\n.control\nset wr_singlescale\nrun\n"
-               f"wrdata {name}_wave.dat v(PAD) v({rail}) v(xdut.GATE)\n.endc\n.end\n")
-    deck, count = re.subn(r"^\.end\s*$", lambda _: control, deck, flags=re.MULTILINE)
-    if count != 1:
-        raise SystemExit(f"plot_curves: {run.folder / name}.sp has no single .end line")
-    (run.folder / f"plot_{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"plot_{name}.sp"], cwd=run.folder, capture_output=True, text=True)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise SystemExit(f"plot_curves: ngspice failed on {run.folder / ('plot_' + name)}.sp")
-    time, pad, rail_v, gate = load(run.folder / f"{name}_wave.dat", 4)
+    """One of the model bench's 4 kV decks again, with PAD, the floating rail and GATE written out."""
+    control = (".control\nset wr_singlescale\nrun\n"
+               f"wrdata wave.dat v(PAD) v({rail}) v(xdut.GATE)\n.endc")
+    work = rerun(run, f"model_{name}_{run.corner}", control, save=f"v(PAD) v({rail}) v(xdut.GATE)",
+                 deck_name=f"{name}.sp")
+    time, pad, rail_v, gate = load(work / "wave.dat", 4)
     return time * 1e9, pad, rail_v, gate
 
 
