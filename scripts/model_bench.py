@@ -234,9 +234,10 @@ ndriver VDD 0 GATE esd_driver
         """A bench deck of benches/ with its includes made absolute, on rx_pad or on the model."""
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         body = text.split("\n", 1)[1]
+        # the measure include is optional; every other line must be there exactly once
+        body = re.sub(r"^\.include measure/", f".include {ROOT / 'benches' / 'measure'}/", body, flags=re.MULTILINE)
         replacements = [
             (r"^\.include \.\./cells/rx_pad\.spice$", "" if model else f".include {ROOT / 'cells' / 'rx_pad.spice'}"),
-            (r"^\.include measure/", f".include {ROOT / 'benches' / 'measure'}/"),
             (r"^\.end\s*$", ""),
         ]
         if model:
@@ -245,7 +246,7 @@ ndriver VDD 0 GATE esd_driver
             replacements.append((r"^\.param vhbm=-?\d+$", f".param vhbm={volts:g}"))
         for pattern, replacement in replacements:
             body, count = re.subn(pattern, replacement, body, flags=re.MULTILINE)
-            if count != 1 and pattern != r"^\.include measure/":
+            if count != 1:
                 raise SystemExit(f"model_bench: benches/{bench}.sp no longer matches {pattern!r}")
         return body
 
