@@ -5,8 +5,8 @@
 .subckt rx_pad PAD VDD VSS
 
 * PROTECTION BLOCKS
-xup PAD_UP VDD diode_up
-xdown PAD_DOWN VSS VDD diode_down
+xup DRAIN_UP VDD diode_up
+xdown DRAIN_DOWN VSS VDD diode_down
 xdet VDD_C VSS_C TRIG rc_detector
 xdrv VDD_C VSS_C TRIG GATE clamp_driver
 xclamp VDD_C VSS_C GATE rail_clamp
@@ -15,15 +15,16 @@ xclamp VDD_C VSS_C GATE rail_clamp
 xoverlap PAD VDD VSS pad_overlap
 
 * HIGH-CURRENT JUNCTIONS
-* Each diode's ESD current takes the junction branch below and R_sp, the diffusion contacts, finger metal
-* and via stack of the drawn stripes.
+* R_sp stands for the via stack, finger metal and diffusion contacts between the pad plate and the drawn
+* drain. The MOS drain and the junction branch share the node behind it, so the channel current of a
+* diode crosses the same cuts as its junction current.
 .include corner_pick.spice
 .param rsp_up={by_corner(rsp_up_low, rsp_up_typical, rsp_up_high)}
 .param rsp_down={by_corner(rsp_down_low, rsp_down_typical, rsp_down_high)}
-xup_hc PAD_UP vup_a hc_junction_up
-rup_sp vup_a VDD {rsp_up/75.6} tc1=3.5e-3
-xdn_hc VSS vdn_a hc_junction_down
-rdn_sp vdn_a PAD_DOWN {rsp_down/70} tc1=3.5e-3
+rup_sp PAD_UP DRAIN_UP {rsp_up/75.6} tc1=3.5e-3
+xup_hc DRAIN_UP VDD hc_junction_up
+rdn_sp PAD_DOWN DRAIN_DOWN {rsp_down/70} tc1=3.5e-3
+xdn_hc VSS DRAIN_DOWN hc_junction_down
 
 * WIRE LOADS FROM THE DRAWN TOP CELL
 * The leaves' extraction holds their own metal; only the PAD strap and landing outside them are added.
