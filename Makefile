@@ -5,7 +5,7 @@ KLAYOUT_VERSION := 0.30.8
 NUMPY_VERSION := 2.1.3
 SCIPY_VERSION := 1.14.1
 
-.PHONY: all build zap signoff test check pending plots layout merged model rules geometry overlap generated agreement crossings clean
+.PHONY: all build zap signoff test check pending plots layout merged model rules geometry overlap generated agreement crossings stack sensitivity clean
 
 LEAVES := diode_up diode_down rc_detector clamp_driver rail_clamp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -101,6 +101,15 @@ crossings: build merged
 	@mkdir -p build
 	signoff run sweeps/crossings.toml | tee build/crossings.signoff.log || true
 	python3 scripts/crossings_doc.py sweeps/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.signoff.log > build/crossings.md && mv build/crossings.md doc/crossings.md
+
+# ZAP STACK AT SS_HOT (not part of check)
+# make stack prints both 2 kV stacks term by term at the pad's peak; make sensitivity prints both peaks
+# with the junction branch's high-current excess 20 % lower and higher.
+stack: build merged $(VENV)/bin/pytest
+	$(VENV)/bin/python scripts/zap_stack.py stack
+
+sensitivity: build merged $(VENV)/bin/pytest
+	$(VENV)/bin/python scripts/zap_stack.py sensitivity
 
 # OWN TESTS
 $(VENV)/bin/pytest:

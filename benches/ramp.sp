@@ -14,5 +14,6 @@ cload PAD 0 100f
 .save i(vramp)
 .tran 10n 20u 0 10n
 
-.meas tran idd_peak_ua max par('-i(vramp)*1e6')
+.meas tran supply_low min i(vramp)
+.meas tran idd_peak_ua param='-supply_low*1e6'
 .end

@@ -14,5 +14,8 @@ xdut PAD VDD 0 rx_pad
 * fall back to a transient start without saying so.
 .save i(vsupply)
 .tran 10n 50u
-.meas tran idd_na avg par('-i(vsupply)*1e9') from=45u to=50u
+* The vector is measured plain and scaled after: par() in a measure becomes a node of its own, which
+* stalls the time step where the supply current is a few tens of pA.
+.meas tran supply_mean avg i(vsupply) from=45u to=50u
+.meas tran idd_na param='-supply_mean*1e9'
 .end

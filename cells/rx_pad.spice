@@ -7,9 +7,9 @@
 * PROTECTION BLOCKS
 xup DRAIN_UP VDD diode_up
 xdown DRAIN_DOWN VSS VDD diode_down
-xdet VDD_C VSS_C TRIG rc_detector
-xdrv VDD_C VSS_C TRIG GATE clamp_driver
-xclamp VDD_C VSS_C GATE rail_clamp
+xdet VDD_T VSS_C TRIG rc_detector
+xdrv VDD_T VSS_C TRIG GATE clamp_driver
+xclamp VDD_K VSS_K GATE rail_clamp
 
 * DIODE OVERLAP
 xoverlap PAD VDD VSS pad_overlap
@@ -35,12 +35,7 @@ cpad_outside PAD VSS {cpad_outside}
 rstrap_up PAD PAD_UP {rstrap_up} tc1=3.5e-3
 rstrap_down PAD PAD_DOWN {rstrap_down} tc1=3.5e-3
 
-* Rail buses between the diodes and the clamp. The rail pins sit at the diode end, so a zap in either
-* mode crosses both buses.
-.param rbus_vdd={by_corner(rbus_vdd_low, rbus_vdd_typical, rbus_vdd_high)}
-.param rbus_vss={by_corner(rbus_vss_low, rbus_vss_typical, rbus_vss_high)}
-rvdd_bus VDD VDD_C {rbus_vdd} tc1=3.5e-3
-rvss_bus VSS VSS_C {rbus_vss} tc1=3.5e-3
+.include rail_path.spice
 .ends rx_pad
 
 * hc_junction_up, hc_junction_down
@@ -50,22 +45,26 @@ rvss_bus VSS VSS_C {rbus_vss} tc1=3.5e-3
 * high injection and is shared between the bottom and STI terms in proportion to their saturation currents.
 * The flooded base drops nb phit ln(1 + I/ib), which is the law of an ideal diode with n = nb and is = ib.
 * Keep the widths in step with the cells.
+* ikf and the flooded base are an estimate with no measurement behind them (doc/spreading_resistance.md).
+* junction_excess scales both so that their drop above the ideal junction at the 1.22 A peak moves by that
+* factor: the knee as 1.22 A (ikf/1.22 A)^junction_excess, the base's n in proportion. The design basis is 1.
+.param junction_excess=1
 .subckt hc_junction_up A K
-.param isbot={3.0606e-20*75.6*0.38/2} issti={3.6127e-21*14*0.38} ikf_per_is={11.7e-3/(isbot+issti)}
+.param isbot={3.0606e-20*75.6*0.38/2} issti={3.6127e-21*14*0.38} ikf_per_is={1.22*pow(11.7e-3/1.22, junction_excess)/(isbot+issti)}
 dbot A j dhc_bot area={75.6*0.38/2}
 dsti A j dhc_sti area={14*0.38}
 dbase j K dhc_base
 .model dhc_bot d is=3.0606e-20 ikf={3.0606e-20*ikf_per_is} eg=1.0641 n=1 xti=3 tnom=21 tlev=2 gap1=7.02e-4 gap2=1108 cjo=0 rs=0
 .model dhc_sti d is=3.6127e-21 ikf={3.6127e-21*ikf_per_is} eg=1.3946 n=1 xti=3 tnom=21 tlev=2 gap1=7.02e-4 gap2=1108 cjo=0 rs=0
-.model dhc_base d is=1.03e-3 n=0.82 eg=1e-3 xti=0 tnom=27 cjo=0 rs=0
+.model dhc_base d is=1.03e-3 n={0.82*junction_excess} eg=1e-3 xti=0 tnom=27 cjo=0 rs=0
 .ends hc_junction_up
 
 .subckt hc_junction_down A K
-.param isbot={5.397e-20*70*0.38/2} issti={4.0612e-21*14*0.38} ikf_per_is={5.4e-3/(isbot+issti)}
+.param isbot={5.397e-20*70*0.38/2} issti={4.0612e-21*14*0.38} ikf_per_is={1.22*pow(5.4e-3/1.22, junction_excess)/(isbot+issti)}
 dbot A j dhc_bot area={70*0.38/2}
 dsti A j dhc_sti area={14*0.38}
 dbase j K dhc_base
 .model dhc_bot d is=5.397e-20 ikf={5.397e-20*ikf_per_is} eg=1.1984 n=1 xti=3 tnom=21 tlev=2 gap1=7.02e-4 gap2=1108 cjo=0 rs=0
 .model dhc_sti d is=4.0612e-21 ikf={4.0612e-21*ikf_per_is} eg=1.006 n=1 xti=3 tnom=21 tlev=2 gap1=7.02e-4 gap2=1108 cjo=0 rs=0
-.model dhc_base d is=0.40e-3 n=0.82 eg=1e-3 xti=0 tnom=27 cjo=0 rs=0
+.model dhc_base d is=0.40e-3 n={0.82*junction_excess} eg=1e-3 xti=0 tnom=27 cjo=0 rs=0
 .ends hc_junction_down

@@ -6,11 +6,10 @@
 .subckt rx_pad_model PAD VDD VSS
 nup PAD VDD esd_up
 ndown VSS PAD esd_down
-nclamp VDD_C GATE VSS_C esd_rail_clamp
-ndriver VDD_C VSS_C GATE esd_driver
+nclamp VDD_K GATE VSS_K esd_rail_clamp
+ndriver VDD_T VSS_C GATE esd_driver
 
-* RAIL BUSES
+* RAIL PATH
 .include ../cells/corner_pick.spice
-rvdd_bus VDD VDD_C {by_corner(rbus_vdd_low, rbus_vdd_typical, rbus_vdd_high)} tc1=3.5e-3
-rvss_bus VSS VSS_C {by_corner(rbus_vss_low, rbus_vss_typical, rbus_vss_high)} tc1=3.5e-3
+.include ../cells/rail_path.spice
 .ends rx_pad_model

@@ -236,14 +236,16 @@ def cut_counts(cell, cuts, origin, pitch, shape):
     return counts
 
 
-def mesh_resistance(cell, net_name, metals, source, sink, corner, pitch=1.0, shares=None):
+def mesh_resistance(cell, net_name, metals, source, sink, corner, pitch=1.0, shares=None, probe=None):
     """Resistance of a net's metal between two terminal regions, by a resistor mesh.
 
     metals lists the stacked metal layers from the bottom; the cut between two neighbours is taken
     from STACK. Current enters uniformly over the pixels of the lowest metal inside source and leaves
     uniformly over those inside sink, so the figure is the power-weighted resistance I^2 R / I^2 of a
     distributed load. Given a dict as shares, it fills in the highest current of the 2 kV peak per um
-    of width on each metal (mA/um) and per cut on each cut layer (mA)."""
+    of width on each metal (mA/um) and per cut on each cut layer (mA). Given a region as probe, it
+    returns (resistance, drop) instead, with drop the mean potential over the sink less the mean over
+    the probe's lowest metal that the mesh reaches, per ampere."""
     net = cell.net(net_name)
     shapes = {metal: cell.shapes(net, metal) for metal in metals}
     extent = db.Region()
@@ -290,16 +292,18 @@ def mesh_resistance(cell, net_name, metals, source, sink, corner, pitch=1.0, sha
         raise SystemExit(f"geometry: net {net_name} has no mesh on {metals}")
     matrix = coo_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))),
                         shape=(size, size)).tocsr()
-    current = np.zeros(size)
-    for region, sign in ((source, 1.0), (sink, -1.0)):
+    def lowest_pixels(region):
         covered = raster(cell, region, origin, pitch, shape) > 0.5
         for level in range(len(metals)):
             inside = covered & occupied[level]
             if inside.any():
-                current[level * pixels + index[inside]] += sign / inside.sum()
-                break
-        else:
-            raise SystemExit(f"geometry: a terminal of net {net_name} holds none of {metals}")
+                return level * pixels + index[inside]
+        raise SystemExit(f"geometry: a terminal of net {net_name} holds none of {metals}")
+
+    current = np.zeros(size)
+    for region, sign in ((source, 1.0), (sink, -1.0)):
+        nodes = lowest_pixels(region)
+        current[nodes] += sign / len(nodes)
 
     # keep the part of the mesh that the terminals reach
     _, labels = connected_components(matrix, directed=False)
@@ -311,16 +315,27 @@ def mesh_resistance(cell, net_name, metals, source, sink, corner, pitch=1.0, sha
     reference = len(keep) - 1
     solution = np.zeros(len(keep))
     solution[:reference] = spsolve(reduced[:reference, :reference].tocsc(), current[keep][:reference])
+    potential = np.zeros(size)
+    potential[keep] = solution
+    reached = np.zeros(size, dtype=bool)
+    reached[keep] = True
     if shares is not None:
-        potential = np.zeros(size)
-        potential[keep] = solution
         for layer, first, second, conductance, cuts in branches:
             flow = np.abs(conductance * (potential[first] - potential[second])) * PEAK_A * 1e3
             if flow.size == 0:
                 continue
             peak = float((flow / cuts).max()) if cuts is not None else float(flow.max()) / pitch
             shares[layer] = max(shares.get(layer, 0.0), peak)
-    return float(solution @ current[keep])
+    resistance = float(solution @ current[keep])
+    if probe is None:
+        return resistance
+    # metal of the net inside the probe that joins the mesh only through lower levels is left out
+    probed = lowest_pixels(probe)
+    probed = probed[reached[probed]]
+    if len(probed) == 0:
+        raise SystemExit(f"geometry: the probe of net {net_name} is not joined to its terminals")
+    sunk = np.nonzero(current < 0)[0]
+    return resistance, float(potential[sunk].mean() - potential[probed].mean())
 
 
 def stripe_share(cell, net_name, line_limits):
@@ -338,33 +353,60 @@ def stripe_share(cell, net_name, line_limits):
     return PEAK_A * 1e3 / count / 2, carried, count
 
 
+def report_net_path(cell, net_name, line_limits):
+    """Cuts and finger stripes of one net at the three corners, with each cut's and stripe end's peak share."""
+    name = cell.top.name
+    values = {}
+    failed = False
+    for corner in ("low", "typical", "high"):
+        terms, counts, _ = diode_path(cell, net_name, corner)
+        values[corner] = sum(terms.values())
+        if corner != "typical":
+            continue
+        print(f"{name} {net_name} cuts " + " ".join(f"{k}={v}" for k, v in counts.items()))
+        print(f"{name} {net_name} ohm " + " ".join(f"{k}={v:.4f}" for k, v in terms.items()))
+        failed |= check_shares(f"{name} {net_name}", {cut: PEAK_A * 1e3 / count for cut, count in counts.items()},
+                               line_limits)
+        share, carried, count = stripe_share(cell, net_name, line_limits)
+        ok = share <= carried
+        failed |= not ok
+        print(f"{name} {net_name} stripe end peak = {share:.1f} mA over {count} stripes "
+              f"(Metal1 and Metal2 carry {carried:.0f}) {'ok' if ok else 'OVER'}")
+    return values, failed
+
+
+def report_size(cell):
+    print(f"{cell.top.name} size_um = {cell.microns(cell.top.bbox().width()):.2f} x "
+          f"{cell.microns(cell.top.bbox().height()):.2f}")
+
+
 def report_diode(cell, pad, rail, width_um, line_limits):
     name = cell.top.name
-    print(f"{name} size_um = {cell.microns(cell.top.bbox().width()):.2f} x "
-          f"{cell.microns(cell.top.bbox().height()):.2f}")
+    report_size(cell)
     print(f"{name} width_um = {width_um:.2f}")
-    failed = False
+    paths, failed = {}, False
+    for net_name in (pad, rail):
+        paths[net_name], over = report_net_path(cell, net_name, line_limits)
+        failed |= over
     results = {}
     for corner in ("low", "typical", "high"):
-        total = 0.0
-        for net_name in (pad, rail):
-            terms, counts, _ = diode_path(cell, net_name, corner)
-            total += sum(terms.values())
-            if corner != "typical":
-                continue
-            print(f"{name} {net_name} cuts " + " ".join(f"{k}={v}" for k, v in counts.items()))
-            print(f"{name} {net_name} ohm " + " ".join(f"{k}={v:.4f}" for k, v in terms.items()))
-            failed |= check_shares(f"{name} {net_name}", {cut: PEAK_A * 1e3 / count for cut, count in counts.items()},
-                                   line_limits)
-            share, carried, count = stripe_share(cell, net_name, line_limits)
-            ok = share <= carried
-            failed |= not ok
-            print(f"{name} {net_name} stripe end peak = {share:.1f} mA over {count} stripes "
-                  f"(Metal1 and Metal2 carry {carried:.0f}) {'ok' if ok else 'OVER'}")
+        total = paths[pad][corner] + paths[rail][corner]
         results[corner] = total * width_um
         print(f"{name} path_ohm_{corner} = {total:.4f}")
         print(f"{name} rsp_ohm_um_{corner} = {total * width_um:.2f}")
     return results, failed
+
+
+def report_clamp(cell, drain, source, line_limits):
+    """The clamp's own cuts and finger stripes on each side, in ohm, below its Metal5 bands."""
+    report_size(cell)
+    paths, failed = {}, False
+    for net_name in (drain, source):
+        paths[net_name], over = report_net_path(cell, net_name, line_limits)
+        failed |= over
+        for corner, value in paths[net_name].items():
+            print(f"{cell.top.name} {net_name} path_ohm_{corner} = {value:.5f}")
+    return paths, failed
 
 
 def placed(cell, name):
@@ -396,19 +438,30 @@ def check_shares(label, shares, line_limits):
     return failed
 
 
-def report_path(cell, net_name, source, sink, label, line_limits):
+def report_path(cell, net_name, source, sink, label, line_limits, probe=None):
     """One net's resistance from source to sink at the three interconnect corners, printed as label_ohm_*,
-    and the peak share of each layer at the typical corner against its limit."""
-    values, shares = {}, {}
+    and the peak share of each layer at the typical corner against its limit. Given a probe region, also
+    the drop from the sink's mean to the probe per ampere of the path, printed as label_tap_ohm_*."""
+    values, taps, shares = {}, {}, {}
     for corner in ("low", "typical", "high"):
-        values[corner] = mesh_resistance(cell, net_name, BUS_METALS, source, sink, corner,
-                                         shares=shares if corner == "typical" else None)
+        result = mesh_resistance(cell, net_name, BUS_METALS, source, sink, corner,
+                                 shares=shares if corner == "typical" else None, probe=probe)
+        values[corner], taps[corner] = result if probe is not None else (result, None)
         print(f"{cell.top.name} {label}_ohm_{corner} = {values[corner]:.5f}")
-    return values, check_shares(f"{cell.top.name} {label}", shares, line_limits)
+        if probe is not None:
+            print(f"{cell.top.name} {label}_tap_ohm_{corner} = {taps[corner]:.5f}")
+    failed = check_shares(f"{cell.top.name} {label}", shares, line_limits)
+    return (values, failed) if probe is None else (values, taps, failed)
 
 
-def report_bus(cell, net_name, start, end, line_limits):
-    return report_path(cell, net_name, placed(cell, start), placed(cell, end), f"bus_{net_name}", line_limits)
+def report_bus(cell, net_name, start, end, line_limits, tap=None):
+    probe = None
+    if tap is not None:
+        probe = placed(cell, tap) & cell.shapes(cell.net(net_name), BUS_METALS[0])
+        if probe.is_empty():
+            raise SystemExit(f"geometry: {tap} has no {net_name} on {BUS_METALS[0]}")
+    return report_path(cell, net_name, placed(cell, start), placed(cell, end), f"bus_{net_name}", line_limits,
+                       probe=probe)
 
 
 def report_pad_strap(cell, net_name, diode, line_limits):
@@ -495,16 +548,15 @@ def outside_capacitance(cell, net_name, leaves):
     return total * 1e-3
 
 
-def write_spice(path, source, diodes, buses, straps, outside_ff):
+def write_spice(path, source, diodes, resistances, outside_ff):
     lines = [f"* rx_pad_geometry",
              f"* Generated by scripts/geometry.py --spice from {source}; do not edit.",
-             "* R_sp in ohm um at 27 C, bus and pad strap resistance in ohm at 27 C, per interconnect corner."]
+             "* R_sp in ohm um at 27 C, the other resistances in ohm at 27 C, per interconnect corner: buses,",
+             "* pad straps, the clamp's own cuts and stripes, and the driver's supply tap on the VDD bus."]
     for name, values in diodes.items():
         lines.append(f".param " + " ".join(f"rsp_{name}_{corner}={value:.2f}" for corner, value in values.items()))
-    for name, values in buses.items():
-        lines.append(f".param " + " ".join(f"rbus_{name}_{corner}={value:.5f}" for corner, value in values.items()))
-    for name, values in straps.items():
-        lines.append(f".param " + " ".join(f"rstrap_{name}_{corner}={value:.5f}" for corner, value in values.items()))
+    for name, values in resistances.items():
+        lines.append(f".param " + " ".join(f"{name}_{corner}={value:.5f}" for corner, value in values.items()))
     lines.append(f".param cpad_outside={outside_ff:.2f}f")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -529,22 +581,27 @@ def main(arguments):
     for net_name, start, end in options.bus:
         failed |= report_bus(cell, net_name, start, end, line_limits)[1]
     if options.core:
-        diodes, buses = {}, {}
+        diodes = {}
         for name, pad, rail in (("up", "PAD", "VDD"), ("down", "PAD", "VSS")):
             leaf = Cell(options.gds, f"diode_{name}")
             diodes[name], over = report_diode(leaf, pad, rail, gate_width(leaf), line_limits)
             failed |= over
-        for name, net_name, diode in (("vdd", "VDD", "diode_up"), ("vss", "VSS", "diode_down")):
-            buses[name], over = report_bus(cell, net_name, diode, "rail_clamp", line_limits)
-            failed |= over
-        straps = {}
+        resistances = {}
+        resistances["rbus_vdd"], resistances["rtap_vdd"], over = report_bus(
+            cell, "VDD", "diode_up", "rail_clamp", line_limits, tap="clamp_driver")
+        failed |= over
+        resistances["rbus_vss"], over = report_bus(cell, "VSS", "diode_down", "rail_clamp", line_limits)
+        failed |= over
         for name, diode in (("up", "diode_up"), ("down", "diode_down")):
-            straps[name], over = report_pad_strap(cell, "PAD", diode, line_limits)
+            resistances[f"rstrap_{name}"], over = report_pad_strap(cell, "PAD", diode, line_limits)
             failed |= over
+        clamp, over = report_clamp(Cell(options.gds, "rail_clamp"), "VDD", "VSS", line_limits)
+        failed |= over
+        resistances["rclamp_vdd"], resistances["rclamp_vss"] = clamp["VDD"], clamp["VSS"]
         outside = outside_capacitance(cell, "PAD", LEAVES)
         print(f"{cell.top.name} cpad_outside_ff = {outside:.2f}")
         if options.spice:
-            write_spice(options.spice, options.gds, diodes, buses, straps, outside)
+            write_spice(options.spice, options.gds, diodes, resistances, outside)
     elif options.spice:
         parser.error("--spice needs --core")
     print(f"{cell.top.name} geometry {'FAIL' if failed else 'PASS'}")

@@ -11,7 +11,7 @@ CHARGE = 1.602176634e-19
 
 # JUNCAP2 terms at the drawn drains (per um2 and per um of STI edge), the knee and the flooded base
 BRANCHES = {
-    "up": dict(bottom=(3.0606e-20 * 75 * 0.38 / 2, 1.0641), edge=(3.6127e-21 * 14 * 0.38, 1.3946),
+    "up": dict(bottom=(3.0606e-20 * 75.6 * 0.38 / 2, 1.0641), edge=(3.6127e-21 * 14 * 0.38, 1.3946),
                ikf=11.7e-3, base_is=1.03e-3, base_n=0.82),
     "down": dict(bottom=(5.397e-20 * 70 * 0.38 / 2, 1.1984), edge=(4.0612e-21 * 14 * 0.38, 1.006),
                  ikf=5.4e-3, base_is=0.40e-3, base_n=0.82),
@@ -79,6 +79,20 @@ def test_branch_follows_its_law(printed, name, current, celsius):
     assert printed[key] == pytest.approx(branch_voltage(name, current, celsius), abs=0.005)
 
 
-def test_branch_budget_at_the_hot_peak(printed):
-    assert printed["up_1.22a_105"] == pytest.approx(1.37, abs=0.02)
-    assert printed["down_1.22a_105"] == pytest.approx(1.38, abs=0.02)
+# FORM OF THE HIGH-CURRENT LAW
+# Above the knee high injection doubles the ideal slope and the flooded base adds its own n, so the
+# drop per e-fold of current is (2 + n_base) phit. That holds whatever the knee and base currents are.
+@pytest.mark.parametrize("name", ["up", "down"])
+@pytest.mark.parametrize("celsius", [-40, 27, 105])
+def test_slope_above_the_knee(printed, name, celsius):
+    slope = (printed[f"{name}_1.22a_{celsius}"] - printed[f"{name}_0.3a_{celsius}"]) / math.log(1.22 / 0.3)
+    expected = (2 + BRANCHES[name]["base_n"]) * thermal_voltage(celsius + 273.15)
+    assert slope == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["up", "down"])
+def test_slope_follows_absolute_temperature(printed, name):
+    slopes = {celsius: (printed[f"{name}_1.22a_{celsius}"] - printed[f"{name}_0.3a_{celsius}"]) / (celsius + 273.15)
+              for celsius in (-40, 27, 105)}
+    assert slopes[-40] == pytest.approx(slopes[105], rel=0.03)
+    assert slopes[27] == pytest.approx(slopes[105], rel=0.03)
