@@ -8,8 +8,8 @@ module esd_clamp(d, g, s);
 
     parameter real vth = 0.7;                    // threshold (V)
     parameter real nsub = 1.5 from (0:inf);      // subthreshold slope factor
-    parameter real beta = 1.0 from (0:inf);      // square-law gain (A/V^2)
-    parameter real theta = 0.0 from [0:inf);     // mobility and series resistance roll-off (1/V)
+    parameter real beta = 1.0 from (0:inf);      // square-law gain at low overdrive (A/V^2)
+    parameter real gsat = 10.0 from (0:inf);     // transconductance at high overdrive (A/V)
     parameter real alpha = 1.0 from (0:inf);     // saturation voltage per volt of overdrive
     parameter real vdmin = 0.05 from (0:inf);    // saturation voltage floor (V)
     parameter real lambda = 0.0 from [0:inf);    // output conductance (1/V)
@@ -25,9 +25,11 @@ module esd_clamp(d, g, s);
 
         // DRAIN CURRENT
         // A smooth overdrive carries the law through weak inversion, and tanh joins the linear and
-        // saturated regions. The law is odd in vds, which is enough for a clamp that conducts one way.
+        // saturated regions. The saturated current runs from beta Vov^2 at low overdrive to gsat Vov
+        // at high overdrive, so each of the two is set by its own end of the curve. The law is odd in
+        // vds, which is enough for a clamp that conducts one way.
         overdrive = 2.0 * nsub * vt * ln(1.0 + limexp((V(g, s) - vth) / (2.0 * nsub * vt)));
-        saturated = beta * overdrive * overdrive / (1.0 + theta * overdrive);
+        saturated = beta * overdrive * overdrive / (1.0 + beta * overdrive / gsat);
         vdsat = alpha * overdrive + vdmin;
         I(d, s) <+ saturated * tanh(vds / vdsat) * (1.0 + lambda * abs(vds));
 

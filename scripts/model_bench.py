@@ -75,26 +75,24 @@ class Bench:
     def fit_diodes(self):
         """Each diode path of rx_pad with both rails grounded, so the strap, junctions and R_sp carry it."""
         fits = {}
-        decades = [(10.0 ** exponent, f"decade{exponent}") for exponent in range(-9, -2)]
         for name, source in (("up", "ipad 0 PAD"), ("down", "ipad PAD 0")):
-            sweeps = "".join(f"dc ipad {start:g} {10 * start:g} {start:g}\nwrdata diode_{name}_{part}.dat v(PAD)\n"
-                             for start, part in decades)
-            sweeps += f"dc ipad 0.02 3 0.02\nwrdata diode_{name}_high.dat v(PAD)\n"
-            sweeps += "op\nalter ipad ac = 1\nac lin 1 1meg 1meg\nlet cpad = imag(1 / v(PAD)) / 6.283185307e6\nprint cpad\n"
             body = f"""
 .include {ROOT / 'cells' / 'rx_pad.spice'}
 xdut PAD 0 0 rx_pad
 {source} dc 0
 .control
-{sweeps}.endc
+dc ipad 0.02 3 0.02
+wrdata diode_{name}.dat v(PAD)
+op
+alter ipad ac = 1
+ac lin 1 1meg 1meg
+let cpad = imag(1 / v(PAD)) / 6.283185307e6
+print cpad
+.endc
 """
             output = self.run(f"diode_{name}", body)
-            current, voltage = [], []
-            for part in [part for _, part in decades] + ["high"]:
-                sweep, pad = model_fit.read_table(self.folder / f"diode_{name}_{part}.dat", 1)
-                current.append(sweep)
-                voltage.append(np.abs(pad))
-            fits[name] = model_fit.fit_diode(np.concatenate(current), np.concatenate(voltage), self.vt)
+            current, pad = model_fit.read_table(self.folder / f"diode_{name}.dat", 1)
+            fits[name] = model_fit.fit_diode(current, np.abs(pad), self.vt)
             # each diode carries half of the pad's capacitance at 0 V
             fits[name]["cj"] = 0.5 * abs(self.figure(output, "cpad", f"diode_{name}.sp"))
         return fits
@@ -162,7 +160,7 @@ wrdata trigger.dat v(VDD) v(TRIG) v(GATE)
 
         # no bench of the blocks holds GATE apart from the rail, so the HOLD release is taken at the
         # lowest rail that trips the driver: both sit at the threshold of the hold devices
-        params["vtrip"] = model_fit.bisect(trips, 0.2, 1.6, 6)
+        params["vtrip"] = model_fit.bisect(trips, 0.2, 1.6, 6, "vtrip")
         params["vhold"] = params["vtrip"]
 
         rails, ratios = [], []
@@ -210,7 +208,7 @@ ndriver VDD 0 GATE esd_driver
 """ + zap, model=True)
             return self.figure(output, "rail_peak_v", "driver_zap_model.sp") >= reference
 
-        fits["trigger"]["delay"] = 10.0 ** model_fit.bisect(late, -14.0, -7.5, 14)
+        fits["trigger"]["delay"] = 10.0 ** model_fit.bisect(late, -14.0, -7.5, 14, "log10_delay")
 
     def write_cards(self, fits):
         def card(name, kind, values):
@@ -271,10 +269,13 @@ ndriver VDD 0 GATE esd_driver
 def main():
     bench = Bench(os.environ)
     fits = {}
-    fits.update(bench.fit_diodes())
-    fits["clamp"] = bench.fit_clamp()
-    fits["trigger"] = bench.fit_trigger()
-    bench.fit_delay(fits)
+    try:
+        fits.update(bench.fit_diodes())
+        fits["clamp"] = bench.fit_clamp()
+        fits["trigger"] = bench.fit_trigger()
+        bench.fit_delay(fits)
+    except model_fit.FitError as error:
+        raise SystemExit(f"model_bench: failed fit at {bench.corner}: {error}")
     bench.write_cards(fits)
 
     # FITTED PARAMETERS
@@ -282,8 +283,11 @@ def main():
         print(f"diode_{name}_rsp_ohm = {fits[name]['rsp']:.5g}")
         print(f"diode_{name}_fit_rms_mv = {fits[name]['rms_mv']:.4g}")
     print(f"clamp_vth_v = {fits['clamp']['vth']:.4g}")
-    print(f"clamp_beta = {fits['clamp']['beta']:.4g}")
+    print(f"clamp_beta = {fits['clamp']['beta']:.5g}")
+    print(f"clamp_gsat = {fits['clamp']['gsat']:.4g}")
     print(f"clamp_fit_rms_pct = {fits['clamp']['rms_pct']:.4g}")
+    print(f"clamp_worst_correlation = {fits['clamp']['correlation']:.3f}")
+    print("note: the clamp's most correlated pair is {} and {}".format(*fits["clamp"]["correlated"]))
     print(f"trigger_tau_us = {fits['trigger']['tau'] * 1e6:.4g}")
     print(f"trigger_vtrip_v = {fits['trigger']['vtrip']:.4g}")
     print(f"trigger_ratio = {fits['trigger']['ratio']:.4g}")
