@@ -25,6 +25,31 @@ All at ss_hot, on the extracted leaves, each with the figure of that run.
 
 A fourth run combined the 34 mm clamp with every rail TopVia1 row: ND 4.03 V, but pad_cap 123.5 fF, so it is no candidate.
 
+## Every term in
+
+The review of attempt 3 found three terms missing from the simulated stack, and each is now in rx_pad:
+
+- each diode's MOS drain sits behind R_sp on the node of its junction branch, as the drawn drain does, where it had sat on the pad plate with its channel current bypassing the cuts;
+- the clamp's own contacts, Via1 to Via4 and finger stripes (scripts/geometry.py on the drawn rail_clamp);
+- the driver's supply tap, which lands at the far end of the clamp's VDD bands.
+
+With every term in, the drawn pad of attempt 3 reads PS 3.953 V and ND 4.130 V at ss_hot. The stack at the 1.218 A peak (17.8 ns), from `make stack` on commit c15b7f3:
+
+| Term at the ND peak, ss_hot | mV |
+|---|---|
+| VDD bus | 51 |
+| driver supply tap | 4 |
+| clamp contacts, vias and stripes, VDD and VSS sides | 14 |
+| rail_clamp VDS, gate at the rail | 1242 |
+| VSS bus | 53 |
+| diode_down junction, ideal and high injection | 1165 |
+| diode_down junction, flooded base | 214 |
+| diode_down R_sp | 1194 |
+| pad strap, landing to diode_down | 193 |
+| pad | 4130 |
+
+R_sp of diode_down is the largest term that the layout sets, and within it the PAD-side Via1 to Via4 (about 620 mV) and the drain contacts (about 290 mV). The junction terms rest on an estimate (doc/spreading_resistance.md), and 20 % of their excess moves ND by 78 mV (`make sensitivity`, same commit). The clamp, widened in attempt 2, costs the ramp row about 0.1 uA per mm and buys about 12 mV per 1.4 mm, so it comes last.
+
 ## Status
 
 nd_2kv stays in signoff/pending with 4.07 V as drawn and 4.05 V as the best figure. The limit is not eased.
