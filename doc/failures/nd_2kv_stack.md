@@ -48,7 +48,7 @@ With every term in, the drawn pad of attempt 3 reads PS 3.953 V and ND 4.130 V a
 | pad strap, landing to diode_down | 193 |
 | pad | 4130 |
 
-R_sp of diode_down is the largest term that the layout sets, and within it the PAD-side Via1 to Via4 (about 620 mV) and the drain contacts (about 290 mV). The junction terms rest on an estimate (doc/spreading_resistance.md), and 20 % of their excess moves ND by 78 mV (`make sensitivity`, same commit). The clamp, widened in attempt 2, costs the ramp row about 0.1 uA per mm and buys about 12 mV per 1.4 mm, so it comes last.
+R_sp of diode_down is the largest term that the layout sets, and within it the PAD-side Via1 to Via4 (about 640 mV at the high corner and 105 C) and the drain contacts (about 350 mV). The junction terms rest on an estimate (doc/spreading_resistance.md), and 20 % of their excess moves ND by 78 mV (`make sensitivity`, same commit). The clamp, widened in attempt 2, costs the ramp row about 0.1 uA per mm and buys about 12 mV per 1.4 mm, so it comes last.
 
 ## Status
 
