@@ -35,10 +35,9 @@ review of the revised plan.
      - serious
      - The first stage trips at 0.6 of the rail or higher over 0.7 to 3 V, and RC is at least
        0.6 us at the fast passives corner. The model's trigger will use the same threshold law.
-     - late_peak_v of hbm_ps and hbm_nd at every corner; detector tau_us; model_agreement
-       once the model exists. The trip itself comes from a DC sweep of the first stage apart
-       from its hold, run outside CI (lowest 0.615 of the rail, ss_cold near 1.75 V), and its
-       bench is listed as pending.
+     - late_peak_v of hbm_ps and hbm_nd at every corner; detector tau_us; model_agreement.
+       The trip itself is the driver_trip_ratio row of the drawn driver's own configuration
+       (benches/driver_trip.sp, every corner, see DR30).
    * - DR3
      - diode_down at 75 um carries 0.45 fF/um of overlap (process specification) plus about
        13 fF of junction, 47 fF against a 45 fF budget, and the PSP cards read the overlap low.
@@ -216,8 +215,11 @@ review of the revised plan.
    * - DR18
      - The junction line left out the flooded base and its rise with temperature.
      - serious
-     - The branch is fitted at both currents at -40, 27 and 105 C.
-     - benches/junction_branch.sp and tests/test_junction_branch.py.
+     - The branch carries a high-injection knee and a flooded-base term. Their size is an
+       estimate set to the 1.37 and 1.38 V of this row at 1.22 A and 105 C, not a fit to any
+       measurement (see DR24).
+     - benches/junction_branch.sp and tests/test_junction_branch.py, which hold the law's
+       slope and its temperature trend; make sensitivity.
    * - DR19
      - The diodes' via stack was in no line of the stack.
      - serious
