@@ -49,6 +49,27 @@ one crossing at every corner, and 2485 ns at ss_cold (on_time). The ramp and det
 not move (idd_peak_ua 4.48 at ss_cold and 3.86 at ff_hot on the ramp bench, tau_us 0.62 to 0.91
 on the detector bench).
 
+## Bench of the whole driver
+
+The DC sweep above holds n2 at VSS, because in the whole driver the ramp hold keeps n1 low at any
+held rail. benches/driver_trip.sp therefore sets the drawn driver on as a zap does (the rail steps
+up in 5 ns with TRIG low), holds the rail, and ramps TRIG to the rail over 10 us. scripts/driver_trip.py
+reads the TRIG ratio where n1 falls through half the rail, at seven rails from 0.7 to 3 V, and
+the driver_trip_ratio row of signoff/clamp_driver.toml holds the lowest at 0.6 or more. These are
+the figures of `signoff sim signoff/clamp_driver.toml driver_trip` at each corner on commit c15b7f3.
+
+| Corner | Lowest trip ratio | At rail | Rails where the driver turns on |
+|---|---|---|---|
+| tt | 0.656 | 1.3 V | 7 of 7 |
+| ss_cold | 0.619 | 1.75 V | 6 of 7 |
+| ss_hot | 0.672 | 1.3 V | 7 of 7 |
+| ff_hot | 0.707 | 1.3 V | 7 of 7 |
+
+At ss_cold and a 0.7 V rail the driver never turns on: GATE rises to 18 mV and falls back, HOLD
+follows the rail, and xhold pulls n1 down before TRIG moves. Every hv device there is below its
+threshold, so the clamp conducts nothing at that rail whatever n1 does, and no late peak can
+come from it. The bench prints that level as off and judges the trip at the other six.
+
 ## Still open
 
 The margin over 0.6 is smallest at ss_cold near 1.75 V (0.615). A stronger keeper raises it but
