@@ -108,6 +108,8 @@ Every figure that the benches print, from the same run:
 | The main job: the 2 kV PS and ND zaps at tt | `make zap` |
 | The tests: layouts, own rule and geometry checks, `signoff run` on every configuration in signoff/, the PAD capacitance agreement, the project's own tests, the pending list | `make check` |
 | The crossings outside CI, which rewrite doc/crossings.md | `make crossings` |
+| Both 2 kV stacks at ss_hot term by term at the pad's peak | `make stack` |
+| Both 2 kV peaks at ss_hot with the junction excess 20 % lower and higher | `make sensitivity` |
 | The plots of doc/plots | `make plots` |
 | The Verilog-A model, compiled with OpenVAF into build/model/ | `make model` |
 
@@ -174,6 +176,7 @@ spreading resistance R_sp of the drawn contacts, finger metal and via stack in s
 | detector | rc_detector loaded by clamp_driver and the clamp gate, 1 ns VDD edge | tau_us |
 | model | a command (scripts/model_bench.py): block fits of the Verilog-A model at the corner, then hbm_ps at 2 kV on model and transistors, hbm_ps and hbm_nd at 4 kV on the model, and on_time on both at ss_cold and ff_hot | ps_error_pct, ps_model_v, ps_4kv_v, nd_4kv_v with a flag above 5.3 V, release_error_pct, the fitted parameters |
 | junction_branch | 0.3 A and 1.22 A forced into each junction branch at -40, 27 and 105 C | the junction voltages |
+| driver_trip | the drawn driver set on by a 5 ns rail step with TRIG low, the rail held at seven levels from 0.7 to 3 V, TRIG ramped to the rail over 10 us through 10 kohm | trip_ratio_min over the rails where the driver turns on, levels_on, lowest_on_rail_v (scripts/driver_trip.py) |
 | diode_up_cap, diode_down_cap, diode_*_overlap | one drawn diode at 0.6 V | cpad_ff, cdg_ff_per_um |
 | rail_clamp_vds | 1.22 A into the drawn clamp, gate at the drain | vds_v |
 | rc_detector_tau | supply step on the drawn detector | tau_us |
