@@ -26,6 +26,7 @@ set poly_contact  0.45   ;# gate edge to poly contact centre, away from the drai
 set poly_space    0.07
 set via           0.19
 set via_space     0.22
+set array_space   0.29   ;# Vn.b1, one direction of an array above 3 x 3
 set via_border    0.005  ;# cut inside a drawn via region
 set via_side      0.01   ;# metal beside a via region
 set endcap        0.05   ;# metal beyond the last cut of a row
@@ -238,7 +239,19 @@ foreach x $drains {
 foreach layer {via3 via4} {
     paint_rect $layer [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
     paint_rect $layer [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
-    paint_rect $layer [expr {$pad_x0 + $inset}] [expr {$pad_y0 + $inset}] [expr {$pad_x1 - $inset}] [expr {$pad_y1 - $inset}]
+}
+
+# The PAD plate takes Via3 and Via4 as single columns, one array_space apart and at via_space
+# along y. Magic would space one large via region at array_space both ways, with about a fifth
+# fewer cuts.
+set column_pitch [expr {$via + $array_space}]
+set column_count [expr {int(floor(($pad_x1 - $pad_x0 - 2 * $inset - $via - 2 * $via_border) / $column_pitch + 1e-6)) + 1}]
+set column_x0 [expr {($pad_x0 + $pad_x1 - ($column_count - 1) * $column_pitch) / 2 - $via / 2 - $via_border}]
+for {set k 0} {$k < $column_count} {incr k} {
+    set x [expr {$column_x0 + $k * $column_pitch}]
+    foreach layer {via3 via4} {
+        paint_rect $layer $x [expr {$pad_y0 + $inset}] [expr {$x + $via + 2 * $via_border}] [expr {$pad_y1 - $inset}]
+    }
 }
 
 # PORTS
