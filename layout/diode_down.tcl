@@ -5,10 +5,10 @@ set pair_count         7      ;# ng=2 pairs, each sharing one drain stripe
 set source_columns     2      ;# contact columns on a source stripe
 set tap_columns        2      ;# contact columns on the P+ ring
 set drain_via_columns  2      ;# Via1 and Via2 columns on a drain stripe
-set rail_plate_height  9.00   ;# VSS plates below and above the fingers, tall for more rail-side vias
-set rail_pullback      1.20   ;# VSS plate edge outside the drain stripe ends
-set pad_inset          0.30   ;# PAD plate edge inside the drain stripe ends
+set rail_extent        10.20  ;# core edge beyond the diffusion ends, VSS plates and frames in between
+set strap_extension    0.00   ;# drain Metal2 beyond the Metal1 stripe ends
 set strap_gap          0.60   ;# drain strap end to the VSS Metal2
+set plate_gap          1.50   ;# PAD plate to the VSS plates, Metal3 to Metal5
 set pad_overhang       0.30   ;# PAD plate beyond the outer drain straps
 set guard_distance     15.0   ;# N+ diffusion (drains and outer sources) to the guard ring's n-well
 set guard_columns      2      ;# contact columns on the N+ guard ring
@@ -68,7 +68,7 @@ set guard_width  [expr {$guard_tap + 2 * $guard_margin}]
 
 # The core sits inside the guard ring, whose n-well lies guard_distance from the N+ diffusion.
 set core_x [expr {$guard_width + $guard_distance - ($plate_margin + $tap_width + $tap_space)}]
-set core_y [expr {$guard_width + $guard_distance - ($rail_plate_height + $rail_pullback)}]
+set core_y [expr {$guard_width + $guard_distance - $rail_extent}]
 
 # x: plate edge at core_x, then P+ ring, outer source, pairs
 set tap_x0   [expr {$core_x + $plate_margin}]
@@ -80,13 +80,13 @@ set tap_x2   [expr {$tap_x3 - $tap_width}]
 set core_w   [expr {$tap_x3 + $plate_margin}]
 
 # y: VSS plate from core_y, then P+ ring, fingers
-set diff_y0  [expr {$core_y + $rail_plate_height + $rail_pullback}]
+set diff_y0  [expr {$core_y + $rail_extent}]
 set diff_y1  [expr {$diff_y0 + $finger_width}]
 set tap_y1   [expr {$diff_y0 - $poly_end - $poly_space}]
 set tap_y0   [expr {$tap_y1 - $tap_width}]
 set tap_y2   [expr {$diff_y1 + $poly_end + $poly_space}]
 set tap_y3   [expr {$tap_y2 + $tap_width}]
-set core_h   [expr {$diff_y1 + $rail_pullback + $rail_plate_height}]
+set core_h   [expr {$diff_y1 + $rail_extent}]
 
 set cell_w   [expr {$gate_x1 + $outer_diff + $guard_distance + $guard_width}]
 set cell_h   [expr {$diff_y1 + $guard_distance + $guard_width}]
@@ -200,12 +200,14 @@ foreach x $drains {
 
 # METAL2
 # The source stripes carry no Metal2, so the drain straps see no VSS beside them.
-set frame_m2_y0 [expr {$stripe_y0 - $strap_gap}]
-set frame_m2_y1 [expr {$stripe_y1 + $strap_gap}]
+set strap_y0 [expr {$stripe_y0 - $strap_extension}]
+set strap_y1 [expr {$stripe_y1 + $strap_extension}]
+set frame_m2_y0 [expr {$strap_y0 - $strap_gap}]
+set frame_m2_y1 [expr {$strap_y1 + $strap_gap}]
 paint_rect m2 $core_x $core_y $core_w $frame_m2_y0
 paint_rect m2 $core_x $frame_m2_y1 $core_w $core_h
 foreach x $drains {
-    paint_rect m2 [expr {$x - $drain_metal / 2}] $stripe_y0 [expr {$x + $drain_metal / 2}] $stripe_y1
+    paint_rect m2 [expr {$x - $drain_metal / 2}] $strap_y0 [expr {$x + $drain_metal / 2}] $strap_y1
 }
 
 # VIA1
@@ -217,12 +219,13 @@ foreach x $drains {
 }
 
 # PLATES, METAL3 TO METAL5
-set rail_top    [expr {$diff_y0 - $rail_pullback}]
-set rail_bottom [expr {$diff_y1 + $rail_pullback}]
+# The PAD plate covers the drain straps end to end, and the VSS plates keep plate_gap from it.
 set pad_x0 [expr {[lindex $drains 0] - $drain_metal / 2 - $pad_overhang}]
 set pad_x1 [expr {[lindex $drains end] + $drain_metal / 2 + $pad_overhang}]
-set pad_y0 [expr {$diff_y0 + $pad_inset}]
-set pad_y1 [expr {$diff_y1 - $pad_inset}]
+set pad_y0 $strap_y0
+set pad_y1 $strap_y1
+set rail_top    [expr {$pad_y0 - $plate_gap}]
+set rail_bottom [expr {$pad_y1 + $plate_gap}]
 foreach layer {m3 m4 m5} {
     paint_rect $layer $core_x $core_y $core_w $rail_top
     paint_rect $layer $core_x $rail_bottom $core_w $core_h
@@ -233,8 +236,8 @@ foreach layer {m3 m4 m5} {
 paint_rect via2 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
 paint_rect via2 [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
 foreach x $drains {
-    paint_rect via2 [expr {$x - $drain_via / 2}] [expr {$pad_y0 + $inset}] \
-        [expr {$x + $drain_via / 2}] [expr {$pad_y1 - $inset}]
+    paint_rect via2 [expr {$x - $drain_via / 2}] [expr {$strap_y0 + $endcap - $via_border}] \
+        [expr {$x + $drain_via / 2}] [expr {$strap_y1 - $endcap + $via_border}]
 }
 foreach layer {via3 via4} {
     paint_rect $layer [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
