@@ -4,12 +4,13 @@ set finger_length      0.45
 set pair_count         7      ;# ng=2 pairs, each sharing one drain stripe
 set source_columns     2      ;# contact columns on a source stripe
 set tap_columns        2      ;# contact columns on the P+ ring
-set drain_via_columns  2      ;# Via1 and Via2 columns on a drain stripe
-set rail_extent        10.20  ;# core edge beyond the diffusion ends, VSS plates and frames in between
-set strap_extension    0.00   ;# drain Metal2 beyond the Metal1 stripe ends
-set strap_gap          0.60   ;# drain strap end to the VSS Metal2
-set plate_gap          1.50   ;# PAD plate to the VSS plates, Metal3 to Metal5
-set pad_overhang       0.30   ;# PAD plate beyond the outer drain straps
+set drain_via_columns  2      ;# Via1 columns on a drain stripe, a third would crowd the source Metal1
+set strap_via_columns  3      ;# Via2 columns on a drain strap, no VSS Metal2 beside it
+set rail_extent        10.20  ;# core edge beyond the diffusion ends, VSS frames and plates in between
+set strap_extension    0.36   ;# drain straps past the Metal1 stripes, two more Via2 rows, short of the VSS frame
+set strap_gap          1.60   ;# drain strap end to the VSS Metal2, about 0.8 fF less at PAD than 0.6 um
+set plate_gap          2.00   ;# PAD plate to the VSS plates, about 0.4 fF less at PAD than 1.5 um
+set pad_overhang       0.54   ;# PAD plate beyond the outer drain straps, one more Via3 and Via4 column
 set guard_distance     15.0   ;# N+ diffusion (drains and outer sources) to the guard ring's n-well
 set guard_columns      2      ;# contact columns on the N+ guard ring
 set landing_height     4.0    ;# VDD via stack on the guard ring
@@ -46,6 +47,21 @@ proc label_rect {text layer x1 y1 x2 y2} {
     select clear
 }
 
+# A large via region would get array_space both ways. Single columns need it across only, so they
+# hold about a fifth more cuts on the same plate.
+proc via_columns {layers x1 y1 x2 y2} {
+    global via via_border array_space
+    set pitch [expr {$via + $array_space}]
+    set count [expr {int(floor(($x2 - $x1 - $via - 2 * $via_border) / $pitch + 1e-6)) + 1}]
+    set start [expr {round((($x1 + $x2 - ($count - 1) * $pitch) / 2 - $via / 2 - $via_border) * 200) / 200.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + $k * $pitch}]
+        foreach layer $layers {
+            paint_rect $layer $x $y1 [expr {$x + $via + 2 * $via_border}] $y2
+        }
+    }
+}
+
 proc span {columns size space} {
     return [expr {$columns * $size + ($columns - 1) * $space}]
 }
@@ -60,6 +76,8 @@ set tap_width    [expr {$tap_cont + 2 * $diff_margin}]
 set pair_pitch   [expr {2 * $finger_length + $drain_diff + $source_diff}]
 set drain_via    [expr {[span $drain_via_columns $via $via_space] + 2 * $via_border}]
 set drain_metal  [expr {$drain_via + 2 * $via_side}]
+set strap_via    [expr {[span $strap_via_columns $via $via_space] + 2 * $via_border}]
+set strap_metal  [expr {$strap_via + 2 * $via_side}]
 set source_metal $source_cont
 set poly_end     [expr {$poly_contact + $contact / 2 + $diff_margin}]
 
@@ -207,12 +225,12 @@ set frame_m2_y1 [expr {$strap_y1 + $strap_gap}]
 paint_rect m2 $core_x $core_y $core_w $frame_m2_y0
 paint_rect m2 $core_x $frame_m2_y1 $core_w $core_h
 foreach x $drains {
-    paint_rect m2 [expr {$x - $drain_metal / 2}] $strap_y0 [expr {$x + $drain_metal / 2}] $strap_y1
+    paint_rect m2 [expr {$x - $strap_metal / 2}] $strap_y0 [expr {$x + $strap_metal / 2}] $strap_y1
 }
 
 # VIA1
-paint_rect via1 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$frame_m2_y0 - $inset}]
-paint_rect via1 [expr {$core_x + $inset}] [expr {$frame_m2_y1 + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
+via_columns via1 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$frame_m2_y0 - $inset}]
+via_columns via1 [expr {$core_x + $inset}] [expr {$frame_m2_y1 + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
 foreach x $drains {
     paint_rect via1 [expr {$x - $drain_via / 2}] [expr {$stripe_y0 + $endcap - $via_border}] \
         [expr {$x + $drain_via / 2}] [expr {$stripe_y1 - $endcap + $via_border}]
@@ -233,29 +251,15 @@ foreach layer {m3 m4 m5} {
 }
 
 # VIA2 TO VIA4
-paint_rect via2 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
-paint_rect via2 [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
+via_columns via2 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {min($rail_top, $frame_m2_y0) - $inset}]
+via_columns via2 [expr {$core_x + $inset}] [expr {max($rail_bottom, $frame_m2_y1) + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
 foreach x $drains {
-    paint_rect via2 [expr {$x - $drain_via / 2}] [expr {$strap_y0 + $endcap - $via_border}] \
-        [expr {$x + $drain_via / 2}] [expr {$strap_y1 - $endcap + $via_border}]
+    paint_rect via2 [expr {$x - $strap_via / 2}] [expr {$strap_y0 + $endcap - $via_border}] \
+        [expr {$x + $strap_via / 2}] [expr {$strap_y1 - $endcap + $via_border}]
 }
-foreach layer {via3 via4} {
-    paint_rect $layer [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
-    paint_rect $layer [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
-}
-
-# The PAD plate takes Via3 and Via4 as single columns, one array_space apart and at via_space
-# along y. Magic would space one large via region at array_space both ways, with about a fifth
-# fewer cuts.
-set column_pitch [expr {$via + $array_space}]
-set column_count [expr {int(floor(($pad_x1 - $pad_x0 - 2 * $inset - $via - 2 * $via_border) / $column_pitch + 1e-6)) + 1}]
-set column_x0 [expr {($pad_x0 + $pad_x1 - ($column_count - 1) * $column_pitch) / 2 - $via / 2 - $via_border}]
-for {set k 0} {$k < $column_count} {incr k} {
-    set x [expr {$column_x0 + $k * $column_pitch}]
-    foreach layer {via3 via4} {
-        paint_rect $layer $x [expr {$pad_y0 + $inset}] [expr {$x + $via + 2 * $via_border}] [expr {$pad_y1 - $inset}]
-    }
-}
+via_columns {via3 via4} [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
+via_columns {via3 via4} [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
+via_columns {via3 via4} [expr {$pad_x0 + $inset}] [expr {$pad_y0 + $inset}] [expr {$pad_x1 - $inset}] [expr {$pad_y1 - $inset}]
 
 # PORTS
 label_rect PAD metal5 $pad_x0 $pad_y0 $pad_x1 $pad_y1
