@@ -8,8 +8,8 @@ set drain_via_columns  2      ;# Via1 columns on a drain stripe, a third would c
 set strap_via_columns  3      ;# Via2 columns on a drain strap, no VSS Metal2 beside it
 set rail_extent        10.20  ;# core edge beyond the diffusion ends, VSS frames and plates in between
 set strap_extension    0.36   ;# drain straps past the Metal1 stripes, two more Via2 rows, short of the VSS frame
-set strap_gap          1.60   ;# drain strap end to the VSS Metal2, about 0.8 fF less at PAD than 0.6 um
-set plate_gap          2.00   ;# PAD plate to the VSS plates, about 0.4 fF less at PAD than 1.5 um
+set strap_gap          2.00   ;# drain strap end to the VSS Metal2, 1 fF less at PAD than 0.6 um
+set plate_gap          2.45   ;# PAD plate to the VSS plates, 0.7 fF less at PAD than 1.5 um
 set pad_overhang       0.54   ;# PAD plate beyond the outer drain straps, one more Via3 and Via4 column
 set guard_distance     15.0   ;# N+ diffusion (drains and outer sources) to the guard ring's n-well
 set guard_columns      2      ;# contact columns on the N+ guard ring
@@ -238,6 +238,7 @@ foreach x $drains {
 
 # PLATES, METAL3 TO METAL5
 # The PAD plate covers the drain straps end to end, and the VSS plates keep plate_gap from it.
+# Each VSS plate must stay at least 7.34 um tall, or rx_core lands one TopVia1 row fewer on it.
 set pad_x0 [expr {[lindex $drains 0] - $drain_metal / 2 - $pad_overhang}]
 set pad_x1 [expr {[lindex $drains end] + $drain_metal / 2 + $pad_overhang}]
 set pad_y0 $strap_y0
