@@ -6,7 +6,7 @@ set source_columns     2      ;# contact columns on a source stripe
 set tap_columns        2      ;# contact columns on the P+ ring
 set drain_via_columns  2      ;# Via1 columns on a drain stripe, a third would crowd the source Metal1
 set strap_via_columns  3      ;# Via2 columns on a drain strap, no VSS Metal2 beside it
-set rail_extent        10.20  ;# core edge beyond the diffusion ends, VSS frames and plates in between
+set rail_extent        11.90  ;# core edge beyond the diffusion ends, so the VSS plates stay 9.1 um tall
 set strap_extension    0.36   ;# drain straps past the Metal1 stripes, two more Via2 rows, short of the VSS frame
 set strap_gap          2.00   ;# drain strap end to the VSS Metal2, 1 fF less at PAD than 0.6 um
 set plate_gap          2.45   ;# PAD plate to the VSS plates, 0.7 fF less at PAD than 1.5 um
@@ -238,7 +238,8 @@ foreach x $drains {
 
 # PLATES, METAL3 TO METAL5
 # The PAD plate covers the drain straps end to end, and the VSS plates keep plate_gap from it.
-# Each VSS plate must stay at least 7.34 um tall, or rx_core lands one TopVia1 row fewer on it.
+# rx_core lands one TopVia1 row per 0.84 um of VSS plate height (11 rows from 9.02 um), so a
+# shorter plate costs bus resistance.
 set pad_x0 [expr {[lindex $drains 0] - $drain_metal / 2 - $pad_overhang}]
 set pad_x1 [expr {[lindex $drains end] + $drain_metal / 2 + $pad_overhang}]
 set pad_y0 $strap_y0
