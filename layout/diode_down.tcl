@@ -4,12 +4,13 @@ set finger_length      0.45
 set pair_count         7      ;# ng=2 pairs, each sharing one drain stripe
 set source_columns     2      ;# contact columns on a source stripe
 set tap_columns        2      ;# contact columns on the P+ ring
-set drain_via_columns  2      ;# Via1 and Via2 columns on a drain stripe
-set rail_plate_height  9.00   ;# VSS plates below and above the fingers, tall for more rail-side vias
-set rail_pullback      1.20   ;# VSS plate edge outside the drain stripe ends
-set pad_inset          0.30   ;# PAD plate edge inside the drain stripe ends
-set strap_gap          0.60   ;# drain strap end to the VSS Metal2
-set pad_overhang       0.30   ;# PAD plate beyond the outer drain straps
+set drain_via_columns  2      ;# Via1 columns on a drain stripe, a third would crowd the source Metal1
+set strap_via_columns  3      ;# Via2 columns on a drain strap, no VSS Metal2 beside it
+set rail_extent        11.90  ;# core edge beyond the diffusion ends, so the VSS plates stay 9.1 um tall
+set strap_extension    0.36   ;# drain straps past the Metal1 stripes, two more Via2 rows, short of the VSS frame
+set strap_gap          2.00   ;# drain strap end to the VSS Metal2, 1 fF less at PAD than 0.6 um
+set plate_gap          2.45   ;# PAD plate to the VSS plates, 0.7 fF less at PAD than 1.5 um
+set pad_overhang       0.54   ;# PAD plate beyond the outer drain straps, one more Via3 and Via4 column
 set guard_distance     15.0   ;# N+ diffusion (drains and outer sources) to the guard ring's n-well
 set guard_columns      2      ;# contact columns on the N+ guard ring
 set landing_height     4.0    ;# VDD via stack on the guard ring
@@ -26,6 +27,7 @@ set poly_contact  0.45   ;# gate edge to poly contact centre, away from the drai
 set poly_space    0.07
 set via           0.19
 set via_space     0.22
+set array_space   0.29   ;# Vn.b1, one direction of an array above 3 x 3
 set via_border    0.005  ;# cut inside a drawn via region
 set via_side      0.01   ;# metal beside a via region
 set endcap        0.05   ;# metal beyond the last cut of a row
@@ -45,6 +47,21 @@ proc label_rect {text layer x1 y1 x2 y2} {
     select clear
 }
 
+# A large via region would get array_space both ways. Single columns need it across only, so they
+# hold about a fifth more cuts on the same plate.
+proc via_columns {layers x1 y1 x2 y2} {
+    global via via_border array_space
+    set pitch [expr {$via + $array_space}]
+    set count [expr {int(floor(($x2 - $x1 - $via - 2 * $via_border) / $pitch + 1e-6)) + 1}]
+    set start [expr {round((($x1 + $x2 - ($count - 1) * $pitch) / 2 - $via / 2 - $via_border) * 200) / 200.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + $k * $pitch}]
+        foreach layer $layers {
+            paint_rect $layer $x $y1 [expr {$x + $via + 2 * $via_border}] $y2
+        }
+    }
+}
+
 proc span {columns size space} {
     return [expr {$columns * $size + ($columns - 1) * $space}]
 }
@@ -59,6 +76,8 @@ set tap_width    [expr {$tap_cont + 2 * $diff_margin}]
 set pair_pitch   [expr {2 * $finger_length + $drain_diff + $source_diff}]
 set drain_via    [expr {[span $drain_via_columns $via $via_space] + 2 * $via_border}]
 set drain_metal  [expr {$drain_via + 2 * $via_side}]
+set strap_via    [expr {[span $strap_via_columns $via $via_space] + 2 * $via_border}]
+set strap_metal  [expr {$strap_via + 2 * $via_side}]
 set source_metal $source_cont
 set poly_end     [expr {$poly_contact + $contact / 2 + $diff_margin}]
 
@@ -67,7 +86,7 @@ set guard_width  [expr {$guard_tap + 2 * $guard_margin}]
 
 # The core sits inside the guard ring, whose n-well lies guard_distance from the N+ diffusion.
 set core_x [expr {$guard_width + $guard_distance - ($plate_margin + $tap_width + $tap_space)}]
-set core_y [expr {$guard_width + $guard_distance - ($rail_plate_height + $rail_pullback)}]
+set core_y [expr {$guard_width + $guard_distance - $rail_extent}]
 
 # x: plate edge at core_x, then P+ ring, outer source, pairs
 set tap_x0   [expr {$core_x + $plate_margin}]
@@ -79,13 +98,13 @@ set tap_x2   [expr {$tap_x3 - $tap_width}]
 set core_w   [expr {$tap_x3 + $plate_margin}]
 
 # y: VSS plate from core_y, then P+ ring, fingers
-set diff_y0  [expr {$core_y + $rail_plate_height + $rail_pullback}]
+set diff_y0  [expr {$core_y + $rail_extent}]
 set diff_y1  [expr {$diff_y0 + $finger_width}]
 set tap_y1   [expr {$diff_y0 - $poly_end - $poly_space}]
 set tap_y0   [expr {$tap_y1 - $tap_width}]
 set tap_y2   [expr {$diff_y1 + $poly_end + $poly_space}]
 set tap_y3   [expr {$tap_y2 + $tap_width}]
-set core_h   [expr {$diff_y1 + $rail_pullback + $rail_plate_height}]
+set core_h   [expr {$diff_y1 + $rail_extent}]
 
 set cell_w   [expr {$gate_x1 + $outer_diff + $guard_distance + $guard_width}]
 set cell_h   [expr {$diff_y1 + $guard_distance + $guard_width}]
@@ -199,29 +218,34 @@ foreach x $drains {
 
 # METAL2
 # The source stripes carry no Metal2, so the drain straps see no VSS beside them.
-set frame_m2_y0 [expr {$stripe_y0 - $strap_gap}]
-set frame_m2_y1 [expr {$stripe_y1 + $strap_gap}]
+set strap_y0 [expr {$stripe_y0 - $strap_extension}]
+set strap_y1 [expr {$stripe_y1 + $strap_extension}]
+set frame_m2_y0 [expr {$strap_y0 - $strap_gap}]
+set frame_m2_y1 [expr {$strap_y1 + $strap_gap}]
 paint_rect m2 $core_x $core_y $core_w $frame_m2_y0
 paint_rect m2 $core_x $frame_m2_y1 $core_w $core_h
 foreach x $drains {
-    paint_rect m2 [expr {$x - $drain_metal / 2}] $stripe_y0 [expr {$x + $drain_metal / 2}] $stripe_y1
+    paint_rect m2 [expr {$x - $strap_metal / 2}] $strap_y0 [expr {$x + $strap_metal / 2}] $strap_y1
 }
 
 # VIA1
-paint_rect via1 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$frame_m2_y0 - $inset}]
-paint_rect via1 [expr {$core_x + $inset}] [expr {$frame_m2_y1 + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
+via_columns via1 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$frame_m2_y0 - $inset}]
+via_columns via1 [expr {$core_x + $inset}] [expr {$frame_m2_y1 + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
 foreach x $drains {
     paint_rect via1 [expr {$x - $drain_via / 2}] [expr {$stripe_y0 + $endcap - $via_border}] \
         [expr {$x + $drain_via / 2}] [expr {$stripe_y1 - $endcap + $via_border}]
 }
 
 # PLATES, METAL3 TO METAL5
-set rail_top    [expr {$diff_y0 - $rail_pullback}]
-set rail_bottom [expr {$diff_y1 + $rail_pullback}]
+# The PAD plate covers the drain straps end to end, and the VSS plates keep plate_gap from it.
+# rx_core lands one TopVia1 row per 0.84 um of VSS plate height (11 rows from 9.02 um), so a
+# shorter plate costs bus resistance.
 set pad_x0 [expr {[lindex $drains 0] - $drain_metal / 2 - $pad_overhang}]
 set pad_x1 [expr {[lindex $drains end] + $drain_metal / 2 + $pad_overhang}]
-set pad_y0 [expr {$diff_y0 + $pad_inset}]
-set pad_y1 [expr {$diff_y1 - $pad_inset}]
+set pad_y0 $strap_y0
+set pad_y1 $strap_y1
+set rail_top    [expr {$pad_y0 - $plate_gap}]
+set rail_bottom [expr {$pad_y1 + $plate_gap}]
 foreach layer {m3 m4 m5} {
     paint_rect $layer $core_x $core_y $core_w $rail_top
     paint_rect $layer $core_x $rail_bottom $core_w $core_h
@@ -229,17 +253,15 @@ foreach layer {m3 m4 m5} {
 }
 
 # VIA2 TO VIA4
-paint_rect via2 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
-paint_rect via2 [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
+via_columns via2 [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {min($rail_top, $frame_m2_y0) - $inset}]
+via_columns via2 [expr {$core_x + $inset}] [expr {max($rail_bottom, $frame_m2_y1) + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
 foreach x $drains {
-    paint_rect via2 [expr {$x - $drain_via / 2}] [expr {$pad_y0 + $inset}] \
-        [expr {$x + $drain_via / 2}] [expr {$pad_y1 - $inset}]
+    paint_rect via2 [expr {$x - $strap_via / 2}] [expr {$strap_y0 + $endcap - $via_border}] \
+        [expr {$x + $strap_via / 2}] [expr {$strap_y1 - $endcap + $via_border}]
 }
-foreach layer {via3 via4} {
-    paint_rect $layer [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
-    paint_rect $layer [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
-    paint_rect $layer [expr {$pad_x0 + $inset}] [expr {$pad_y0 + $inset}] [expr {$pad_x1 - $inset}] [expr {$pad_y1 - $inset}]
-}
+via_columns {via3 via4} [expr {$core_x + $inset}] [expr {$core_y + $inset}] [expr {$core_w - $inset}] [expr {$rail_top - $inset}]
+via_columns {via3 via4} [expr {$core_x + $inset}] [expr {$rail_bottom + $inset}] [expr {$core_w - $inset}] [expr {$core_h - $inset}]
+via_columns {via3 via4} [expr {$pad_x0 + $inset}] [expr {$pad_y0 + $inset}] [expr {$pad_x1 - $inset}] [expr {$pad_y1 - $inset}]
 
 # PORTS
 label_rect PAD metal5 $pad_x0 $pad_y0 $pad_x1 $pad_y1
