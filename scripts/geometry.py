@@ -464,14 +464,31 @@ def report_bus(cell, net_name, start, end, line_limits, tap=None):
                        probe=probe)
 
 
-def report_pad_strap(cell, net_name, diode, line_limits):
-    """The pad net from its landing, the net's TopMetal2 drawn in the top cell, to one diode."""
+def pad_landing(cell, net_name):
+    """The pad net's TopMetal2 drawn in the top cell."""
     index = cell.layout.find_layer(*LAYERS["TopMetal2"])
     landing = cell.shapes(cell.net(net_name), "TopMetal2") & db.Region(cell.top.shapes(index)) \
         if index is not None else db.Region()
     if landing.is_empty():
         raise SystemExit(f"geometry: {cell.top.name} has no {net_name} landing on TopMetal2")
-    return report_path(cell, net_name, landing, placed(cell, diode), f"strap_{diode}", line_limits)
+    return landing
+
+
+def report_pad_strap(cell, net_name, diode, line_limits):
+    """The pad net from its landing to one diode. The bond pad meets the landing on TopMetal2 and
+    TopMetal1 alike, so the strap starts on the landing's TopMetal1."""
+    return report_path(cell, net_name, pad_landing(cell, net_name), placed(cell, diode), f"strap_{diode}",
+                       line_limits)
+
+
+def report_landing_cuts(cell, net_name):
+    """TopVia2 under the landing: what a bond pad on TopMetal2 alone would add in series with both straps."""
+    cuts = (cell.shapes(cell.net(net_name), "TopVia2") & pad_landing(cell, net_name)).count()
+    if cuts == 0:
+        raise SystemExit(f"geometry: {cell.top.name} has no TopVia2 under its {net_name} landing")
+    print(f"{cell.top.name} landing TopVia2 cuts = {cuts}")
+    for corner in ("low", "typical", "high"):
+        print(f"{cell.top.name} landing_tv2_ohm_{corner} = {CUT_OHM[corner]['TopVia2'] / cuts:.5f}")
 
 
 def gate_width(cell):
@@ -595,6 +612,7 @@ def main(arguments):
         for name, diode in (("up", "diode_up"), ("down", "diode_down")):
             resistances[f"rstrap_{name}"], over = report_pad_strap(cell, "PAD", diode, line_limits)
             failed |= over
+        report_landing_cuts(cell, "PAD")
         clamp, over = report_clamp(Cell(options.gds, "rail_clamp"), "VDD", "VSS", line_limits)
         failed |= over
         resistances["rclamp_vdd"], resistances["rclamp_vss"] = clamp["VDD"], clamp["VSS"]

@@ -199,3 +199,24 @@ def test_leaf_metal_drawn_again_adds_nothing(tmp_path):
     path = draw(tmp_path / "repeat.gds", [("Metal5", 0, 0, 5, 5)], [("Metal5", "PAD", 1, 1)], leaf)
     cell = geometry.Cell(path)
     assert geometry.outside_capacitance(cell, "PAD", ["diode_up"]) == pytest.approx(0.0, abs=1e-6)
+
+
+# LANDING TOPVIA2
+@pytest.mark.parametrize("columns", [2, 5])
+def test_landing_cuts_are_counted_under_the_landing_only(tmp_path, capsys, columns):
+    cuts = array("TopVia2", 1, 1, columns, 4, 0.9, 2.0)
+    outside = array("TopVia2", 31, 1, 3, 3, 0.9, 2.0)
+    shapes = [("TopMetal2", 0, 0, 10, 10), ("TopMetal1", 0, 0, 40, 10), ("TopMetal2", 30, 0, 40, 10)] + cuts + outside
+    path = draw(tmp_path / "cuts.gds", shapes, [("TopMetal2", "PAD", 5, 5), ("TopMetal2", "PAD", 35, 5)])
+    cell = geometry.Cell(path)
+    # the landing is every PAD TopMetal2 of the top cell, here both squares
+    geometry.report_landing_cuts(cell, "PAD")
+    output = capsys.readouterr().out
+    assert printed(output, "landing TopVia2 cuts") == 4 * columns + 9
+    assert printed(output, "landing_tv2_ohm_high") == pytest.approx(2.2 / (4 * columns + 9), rel=1e-3)
+
+
+def test_landing_without_cuts_fails(tmp_path):
+    path = draw(tmp_path / "bare.gds", [("TopMetal2", 0, 0, 10, 10)], [("TopMetal2", "PAD", 5, 5)])
+    with pytest.raises(SystemExit):
+        geometry.report_landing_cuts(geometry.Cell(path), "PAD")
