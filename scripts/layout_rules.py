@@ -122,9 +122,13 @@ def main(arguments):
         cell_name, _, limit = spec.partition(":")
         limit = float(limit)
         distance = guard_distance(layout, cell_name, 4 * limit)
-        shown = f"{distance:.3f}" if distance is not None else f"above {4 * limit:g}"
-        print(f"{layout.top.name} guard_{cell_name}_um = {shown} (at least {limit:g})")
-        failed |= distance is not None and distance < limit
+        # no n-well within the search is a missing guard ring, not a distant one
+        if distance is None:
+            print(f"{layout.top.name} guard_{cell_name}: no n-well within {4 * limit:g} um")
+            failed = True
+            continue
+        print(f"{layout.top.name} guard_{cell_name}_um = {distance:.3f} (at least {limit:g})")
+        failed |= distance < limit
 
     print(f"{layout.top.name} rules {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

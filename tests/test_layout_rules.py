@@ -106,3 +106,10 @@ def test_guard_distance_from_the_placed_drain(tmp_path, gap, limit, fails):
 def test_guard_check_fails_when_the_cell_is_not_placed(tmp_path):
     code, output = run(draw(tmp_path / "none.gds", [("Activ", 0, 0, 2, 2)]), "--guard", "drain:15")
     assert code != 0 and ("not placed" in output or "no cell" in output)
+
+
+def test_guard_check_fails_without_a_guard_ring(tmp_path):
+    child = ("drain", [("Activ", 0, 0, 5, 2), ("Activ", 0, -6, 5, -4), ("pSD", -0.2, -6.2, 5.2, -3.8),
+                       ("Cont", 1, -5.1, 1.2, -4.9)], 100, 100)
+    code, output = run(draw(tmp_path / "bare.gds", [], child), "--guard", "drain:15")
+    assert code != 0 and "no n-well" in output, output
