@@ -6,7 +6,8 @@ specification. Each row below is a fault that held for the plan, with its failin
 severity, the fix that the design carries and the run that covers it. Rows R1 to R5 come from a
 second reading of the plan and the specification; nothing was simulated for that reading.
 Rows DR9 to DR21 come from the review of the first cut, which ran its benches, and from the
-review of the revised plan.
+review of the revised plan. Rows DR22 to DR30 come from the review of the drawn pad, which probed
+its decks node by node, and DR31 to DR34 from the review of the plan for the work after it.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +244,96 @@ review of the revised plan.
        carry low, typical and high values and the metal's temperature coefficient.
      - overlap_basis_up and overlap_basis_down rows; make check regenerates pad_overlap and
        rx_pad_geometry and compares them; the overlap note.
+   * - DR22
+     - Each diode's MOS sat on the pad plate, outside R_sp, so at the ND peak 48 mA of
+       diode_down's channel current bypassed the contacts and vias that the drawn drain has.
+     - serious
+     - The MOS drain and the junction branch share one node behind R_sp in rx_pad.
+     - hbm_ps and hbm_nd at every corner; with only this change ND at ss_hot read 4.120 V
+       against 4.07 V (signoff sim on commit 3d79125).
+   * - DR23
+     - The largest term of the ND stack, diode_down's PAD-side Via1 to Via4, was never changed,
+       and the strap from the landing took 193 mV.
+     - serious
+     - diode_down's PAD side redrawn: Via3 and Via4 in single columns, the PAD plate over the
+       drain straps end to end with three Via2 columns, and a taller plate that takes two more
+       TopVia1 rows. PAD-side Via1 to Via4 fall 30 %, the strap to 130 mV, for 1.3 fF.
+     - hbm_ps, hbm_nd and pad_cap at every corner on the redrawn diodes; the attempts in the
+       ND stack note.
+   * - DR24
+     - The junction's high-current excess was set to the plan's 1.37 and 1.38 V, a test pinned
+       those numbers, and the note called them fitted.
+     - serious
+     - The note calls the excess an estimate and says what it rests on. The test holds the
+       law's slope above the knee and its temperature trend. junction_excess scales the excess
+       for a sensitivity run, recorded only.
+     - tests/test_junction_branch.py; make sensitivity (PS and ND at ss_hot move 67 and 78 mV
+       for 20 %), recorded in the spreading resistance note.
+   * - DR25
+     - The clamp's own contacts, vias and stripes and the driver's supply tap were in no line
+       of the stack.
+     - minor
+     - The geometry script counts the clamp's cuts and stripes and the tap's drop on the bus
+       mesh, and rx_pad carries them through cells/rail_path.spice (about 18 mV at the ss_hot
+       peak).
+     - tests/test_geometry.py; make stack, which prints every term at the peak.
+   * - DR26
+     - 1.26 uA of the ramp at ff_hot charges 9.6 pF of the clamp's own VDD-to-VSS metal, which
+       costs about 12 mm of clamp width.
+     - moderate
+     - No change. The stack closes without a wider clamp, so the metal, which also slows the
+       rail before turn-on, stays as drawn.
+     - ramp at ff_hot over mismatch and ramp_slow_passives over mismatch in CI.
+   * - DR27
+     - The model's clamp fit ended at beta = 10.0, its start. A rerun from eight random starts
+       found the same point, so the fit was unique, but the bench could not tell that from a
+       parameter the data never moved; the same check found diode_up's ideality on its bound.
+     - moderate
+     - The clamp law is written in beta and gsat, each set by one end of the curve, the diodes
+       are fitted over the ESD range with n and ikf held, and every fit fails when a parameter
+       ends at its start or a bound.
+     - tests/test_model_fit.py; the model bench at every corner; the model fit note.
+   * - DR28
+     - With no series resistor and no secondary clamp the pad reaches 4.0 V in a fast
+       discharge at about 4.7 A at tt and 2.0 A at ss_hot.
+     - serious
+     - No change to the pad, which the specification keeps free of a series resistor. The very
+       fast TLP figure is later work.
+     - Not covered yet: vftlp stands in signoff/pending.
+   * - DR29
+     - A pin-to-pin zap on two pads crosses two diodes and the clamp.
+     - serious
+     - The pair's rows hold each pad against each rail to 4.0 V. The pair is later work.
+     - Not covered yet: rx_pair stands in signoff/pending.
+   * - DR30
+     - The driver's first-stage trip came from a DC sweep outside CI, because the ramp hold
+       keeps n1 low at any held rail.
+     - minor
+     - benches/driver_trip.sp sets the drawn driver on as a zap does, holds the rail at seven
+       levels from 0.7 to 3 V and ramps TRIG over 10 us.
+     - driver_trip_ratio (at least 0.6) at every corner in signoff/clamp_driver.toml; lowest
+       0.619 at ss_cold near 1.75 V, where the driver stays off at 0.7 V.
+   * - DR31
+     - Doubling every PAD-side via level would cost about 5 fF against 2.7 fF of margin.
+     - serious
+     - The cuts grew only as far as needed, in order of millivolts per femtofarad, each step
+       extracted.
+     - pad_cap at every corner; the steps in the ND stack note.
+   * - DR32
+     - A very fast TLP window from 1 ns misses the peak before the clamp turns on.
+     - serious
+     - The tlp and vftlp benches are later work and must read the pad maximum from t = 0.
+     - Not covered yet: tlp and vftlp stand in signoff/pending.
+   * - DR33
+     - Clamp width was priced at ff_hot, but ff_hot with slow passives reads more ramp current.
+     - serious
+     - That crossing is a corner of signoff/rx_pad_crossings.toml with a ramp row over 20
+       samples. The clamp was not widened.
+     - ramp_slow_passives and ramp_slow_passives_mismatch in CI.
+   * - DR34
+     - TLP curves would run past the drawn metal's pulsed limits.
+     - moderate
+     - The geometry script checks every cut and stripe at the 2 kV peak; the per-pulse limits
+       come with the TLP benches, later work.
+     - Not covered yet: tlp stands in signoff/pending.
+
