@@ -21,7 +21,7 @@ BENCH_FIGURES = {
     "detector": ["tau_us"],
     "model": ["ps_transistor_v", "ps_model_v", "ps_error_pct", "ps_4kv_v", "nd_4kv_v", "release_transistor_ns",
               "release_model_ns", "release_error_pct", "diode_up_rsp_ohm", "diode_down_rsp_ohm", "clamp_vth_v",
-              "clamp_beta", "trigger_tau_us", "trigger_vtrip_v", "trigger_ratio", "trigger_slope", "driver_delay_ns"],
+              "clamp_beta", "clamp_gsat", "clamp_worst_correlation", "trigger_tau_us", "trigger_vtrip_v", "trigger_ratio", "trigger_slope", "driver_delay_ns"],
 }
 # rows of the model bench: signoff names their netlist "configured", but the figure is the model's, fitted
 # on the extracted leaves, or the model's error against the extracted transistors
@@ -37,8 +37,12 @@ BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
 
-def number(text):
-    return f"{float(text):.4g}"
+# a fitted parameter near its old start of 10 must show that it moved
+DIGITS = {"clamp_beta": 5}
+
+
+def number(text, name=None):
+    return f"{float(text):.{DIGITS.get(name, 4)}g}"
 
 
 def row_table(spec):
@@ -95,7 +99,7 @@ def bench_table(spec):
                         text += (folder / log).read_text()
             printed[corner] = dict(PRINTED.findall(text))
         for name in names:
-            cells = [number(printed[c][name]) if name in printed[c] else "not run" for c in CORNERS]
+            cells = [number(printed[c][name], name) if name in printed[c] else "not run" for c in CORNERS]
             lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
     return lines
 
