@@ -185,14 +185,14 @@ nowhere else.
 | Module | Law |
 |---|---|
 | esd_diode | V = n vt ln(1 + I/is) + nhi vt ln(1 + I/ikf) + rsp I, plus a constant capacitance cj |
-| esd_clamp | Vov = 2 nsub vt ln(1 + exp((Vgs - vth)/(2 nsub vt))), Id = beta Vov^2 / (1 + theta Vov) tanh(Vds / (alpha Vov + vdmin)) (1 + lambda abs(Vds)), with cgs, cgd and cds |
+| esd_clamp | Vov = 2 nsub vt ln(1 + exp((Vgs - vth)/(2 nsub vt))), Id = beta Vov^2 / (1 + beta Vov / gsat) tanh(Vds / (alpha Vov + vdmin)) (1 + lambda abs(Vds)), with cgs, cgd and cds |
 | esd_trigger | tau dTRIG/dt = rail - TRIG. The state turns on while TRIG < ratio_on rail and rail > vtrip, and holds while TRIG < (ratio + slope (rail - 1.2) - latch (1 - state)) rail and GATE > vhold. delay d(state)/dt follows the decision, and GATE is driven to state x rail through rout |
 
 | Parameter | Block simulation at the corner | Method |
 |---|---|---|
-| is, n, ikf, nhi, rsp | rx_pad with both rails grounded, 1 nA to 3 A forced into PAD (diode_up) and out of it (diode_down) | least squares on the voltage; rsp then holds R_sp and the pad strap |
+| is, nhi, rsp | rx_pad with both rails grounded, 20 mA to 3 A forced into PAD (diode_up) and out of it (diode_down) | least squares on the voltage; rsp then holds R_sp and the pad strap. n is held at 1 and ikf at 1 mA, because above 20 mA the junction and the flooded base add to one slope and the knee lies below the range |
 | cj | the same deck, AC at 0 V | half of the pad capacitance to each diode |
-| vth, nsub, beta, theta, alpha, vdmin, lambda | rail_clamp, gate 0 to 3.5 V and drain 0 to 4 V in 0.05 V steps | least squares on the relative current, weighted toward gate near drain |
+| vth, nsub, beta, gsat, alpha, vdmin, lambda | rail_clamp, gate 0 to 3.5 V and drain 0 to 4 V in 0.05 V steps | least squares on the relative current, weighted toward gate near drain; beta is the gain at low overdrive and gsat the transconductance at high overdrive, each set by its own end of the grid |
 | cgs, cgd, cds | rail_clamp, AC with the gate off | from the gate and drain currents |
 | tau | rc_detector, clamp_driver and rail_clamp on a stiff 1.2 V step | TRIG to 1 - 1/e of the rail |
 | vtrip, vhold | the same blocks on 1 ns steps through 1 ohm | lowest step that turns the clamp on (bisection to 22 mV); vhold is taken equal to vtrip |
@@ -200,8 +200,14 @@ nowhere else.
 | delay | the same blocks under a 2 kV zap onto VDD with 50 pF | bisection until the model's first rail peak equals the transistors' |
 
 ratio_on (0.6), rdet (250 kohm), rout (1 ohm), latch (1) and the 5 mV width of each decision are
-fixed. ratio_on matters only on slow ramps, where TRIG is not near zero; the trip of the landed
-first stage is known from a DC sweep outside CI (driver_trip_bench in Pending).
+fixed. ratio_on matters only on slow ramps, where TRIG is not near zero; the trip of the drawn
+first stage is the driver_trip_ratio row of the driver's own configuration.
+
+Every fit fails, and the bench with it, when a fitted parameter ends within 1e-4 of its range of
+its start or of a bound, and the bench names the parameter. The bisections fail when the answer lies
+in the first or last step of their range. The diodes are fitted where the zaps carry them: below
+20 mA the fitted diode reads up to 160 to 320 mV high, because it leaves out the MOS drain's own
+junction, and no record of the model reaches that range.
 
 The bench then runs hbm_ps at 2 kV on the transistors and on the model and prints ps_error_pct,
 the absolute difference of the two pad peaks over the transistor peak (model_agreement, at most
@@ -222,7 +228,7 @@ ff_hot. At ss_hot it reads 5.568 V (PS) and 5.872 V (ND), above the 5.0 V stretc
 That corner's 4 kV figure is therefore no prediction of the pad, only a sign that 4 kV at ss_hot
 is outside what this pad holds.
 
-The model leaves out what these records do not reach. Reverse breakdown and the parasitic npn are
+The model leaves out what these records do not reach. Below 20 mA the diodes read high. Reverse breakdown and the parasitic npn are
 not modelled. The capacitances are constant. The trigger has no ramp hold, so the model says
 nothing about the ramp row. The clamp law is odd in Vds and holds for a clamp that conducts one
 way only.
