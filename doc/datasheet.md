@@ -251,14 +251,18 @@ and are not sign-off figures.
 
 The kit's PSP drain junction cannot carry an ESD current in ngspice, because the hv cards put it
 behind the bulk resistance network. Each diode therefore has a second branch in rx_pad, an ngspice
-junction diode with zero capacitance in series with R_sp. The MOS keeps the capacitance, the leakage
+junction diode with zero capacitance behind R_sp. The MOS keeps the capacitance, the leakage
 and the channel conduction.
 
 The branch takes the ideal current of the kit's JUNCAP2, a bottom term and an STI-edge term from the
 drain geometry that each netlist implies, and follows JUNCAP2's temperature law. This gives a
 saturation current of 4.55e-19 A for diode_up and 7.39e-19 A for diode_down at 21 C, computed from the kit's
-parameters. The flooded base and high injection are in the branch itself, fitted at 0.3 A and
-1.22 A and printed by benches/junction_branch.sp at -40, 27 and 105 C.
+parameters. The flooded base and high injection are in the branch itself. Their size is an
+estimate with no measurement behind it, set to 1.37 and 1.38 V at 1.22 A and 105 C, and 20 % of it
+moves the 2 kV peaks at ss_hot by 67 mV (PS) and 78 mV (ND) (`make sensitivity`, recorded in the
+note "Diode high-current branch and spreading resistance"). benches/junction_branch.sp prints the
+branch at 0.3 and 1.22 A at -40, 27 and 105 C. The MOS drain sits behind R_sp on the node of the
+branch, as the drawn drain does.
 
 R_sp holds the diffusion contacts, the Metal1 and Metal2 finger stripes and the via stack up to
 Metal5. scripts/geometry.py reads the drawn cell, counts the cuts of each net on each level in
