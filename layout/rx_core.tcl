@@ -2,19 +2,21 @@
 set leaf_gap          3.0   ;# driver to clamp, clamp to diode_down
 set trig_gap          6.0   ;# detector to driver, room for the TRIG jog
 set spine_margin      6.0   ;# VDD spine beyond diode_up
-set bridge_gap        3.0   ;# PAD bridge to the rail metal's ends
-set bridge_clearance  4.0   ;# PAD bridge to the VDD spine above and below it
+set bridge_clearance  6.0   ;# PAD bridge to the VDD spine above and below it, wide for PAD capacitance
 set pad_clearance     10.0  ;# PAD metal to the VDD TopMetal2 sheet
-set landing_size      10.0  ;# TopMetal2 landing over the PAD bridge
+set well_gap          0.62  ;# diode_up's n-well to diode_down's guard ring
+set landing_gap       0.3   ;# landing ends short of the TopMetal1 over each PAD plate
 set trig_width        1.2
 set gate_overlap      0.5   ;# Metal3 strap into each GATE column
 set slot_length       12.0  ;# in rows, one every 24 um
 
 # The rail plates' TopVia1 rows nearest each PAD plate are left off, because each of them adds up to
-# 0.7 fF at PAD, and the buses stay below 0.04 ohm without them. The PAD plates spare one row only,
-# which takes the pad strap from 0.20 to 0.12 ohm at the high corner.
+# 0.7 fF at PAD, and the buses stay below 0.04 ohm without them. diode_up's PAD plate takes every row.
+# diode_down's spares one, because with every row its TopMetal1 band reaches past the plate over the
+# finger Metal1 and added about 1 fF at PAD.
 set rail_rows_spared  2
-set pad_rows_spared   1
+set up_rows_spared    0
+set down_rows_spared  1
 
 # KIT RULES
 set tm1_space       1.64
@@ -420,10 +422,10 @@ proc largest {rects} {
 }
 
 # TopMetal1 band over a PAD plate
-proc pad_band {low high pad} {
-    global tm1_space tv1_inset pad_rows_spared
+proc pad_band {low high pad spared} {
+    global tm1_space tv1_inset
     lassign $pad x1 y1 x2 y2
-    set half [expr {([tv1_height [expr {[tv1_rows [expr {$y2 - $y1}]] - $pad_rows_spared}]] + 2 * $tv1_inset) / 2.0}]
+    set half [expr {([tv1_height [expr {[tv1_rows [expr {$y2 - $y1}]] - $spared}]] + 2 * $tv1_inset) / 2.0}]
     set centre [expr {($y1 + $y2) / 2.0}]
     return [list [expr {max([rail_edge $low top] + $tm1_space, $centre - $half)}] \
         [expr {min([rail_edge $high bottom] - $tm1_space, $centre + $half)}]]
@@ -526,9 +528,7 @@ lassign [by_height [placed_ports diode_down VSS]] down_low down_high
 set guard [lindex [placed_ports diode_down VDD] 0]
 set axis [centre_y [list $down_pad]]
 set wing_right [expr {max([lindex $down_low 2], [lindex $down_high 2]) + $tv1_inset}]
-set bridge_left [expr {$wing_right + $bridge_gap}]
-set bridge_right [expr {$bridge_left + $landing_size}]
-set up_x [expr {$bridge_right + $bridge_gap + $tv1_inset - [lindex [port_rects diode_up VDD] 0 0]}]
+set up_x [expr {$down_left + $down_w + $well_gap}]
 place_leaf diode_up 0 $up_x [expr {$axis - [centre_y [port_rects diode_up PAD]]}]
 set up_pad [lindex [placed_ports diode_up PAD] 0]
 lassign [by_height [placed_ports diode_up VDD]] up_low up_high
@@ -544,15 +544,21 @@ foreach net {VDD VSS PAD} {
 }
 
 # PAD STRAP
-# TopMetal1 over each PAD plate and across the bridge between the diodes. TopMetal2 is drawn
-# over the bridge alone, as the landing: over the rail metal beside the plates it would add
-# several fF.
-set down_band [pad_band $down_low $down_high $down_pad]
-set up_band [pad_band $up_low $up_high $up_pad]
-set down_pad_tm1 [list [expr {[lindex $down_pad 0] - $tv1_inset}] [lindex $down_band 0] $bridge_left [lindex $down_band 1]]
-set up_pad_tm1 [list $bridge_right [lindex $up_band 0] [expr {[lindex $up_pad 2] + $tv1_inset}] [lindex $up_band 1]]
-set landing [list $bridge_left [expr {$axis - $landing_size / 2.0}] $bridge_right [expr {$axis + $landing_size / 2.0}]]
-lappend tm1(PAD) $down_pad_tm1 $landing $up_pad_tm1
+# TopMetal1 covers each PAD plate and bridges the gap between the diodes at the height of
+# diode_down's band, kept clear of both diodes' rail metal. The TopMetal2 landing covers the bridge
+# and stops short of the plates, because over a plate it sits beside the rail metal and added about
+# 3 fF at PAD.
+set down_band [pad_band $down_low $down_high $down_pad $down_rows_spared]
+set up_band [pad_band $up_low $up_high $up_pad $up_rows_spared]
+set down_pad_tm1 [list [expr {[lindex $down_pad 0] - $tv1_inset}] [lindex $down_band 0] \
+    [expr {[lindex $down_pad 2] + $tv1_inset}] [lindex $down_band 1]]
+set up_pad_tm1 [list [expr {[lindex $up_pad 0] - $tv1_inset}] [lindex $up_band 0] \
+    [expr {[lindex $up_pad 2] + $tv1_inset}] [lindex $up_band 1]]
+set bridge [list [lindex $down_pad_tm1 2] [expr {max([lindex $down_band 0], [rail_edge $up_low top] + $tm1_space)}] \
+    [lindex $up_pad_tm1 0] [expr {min([lindex $down_band 1], [rail_edge $up_high bottom] - $tm1_space)}]]
+set landing [list [expr {[lindex $bridge 0] + $landing_gap}] [lindex $bridge 1] \
+    [expr {[lindex $bridge 2] - $landing_gap}] [lindex $bridge 3]]
+lappend tm1(PAD) $down_pad_tm1 $bridge $up_pad_tm1
 lappend tm2(PAD) $landing
 lappend landings(PAD) [list $down_pad $down_pad_tm1] [list $up_pad $up_pad_tm1]
 
@@ -560,10 +566,8 @@ lappend landings(PAD) [list $down_pad $down_pad_tm1] [list $up_pad $up_pad_tm1]
 lassign $guard gx1 gy1 gx2 gy2
 set island [list [expr {$gx1 - 0.5}] [expr {max($gy1 - $tv1_inset, [rail_edge $down_low top] + $tm1_space)}] \
     [expr {$gx2 + $tv1_inset}] [expr {min($gy2 + $tv1_inset, [rail_edge $down_high bottom] - $tm1_space)}]]
-set guard_strip [list [lindex $island 0] [lindex $island 1] [lindex $island 2] \
-    [expr {$axis + $landing_size / 2.0 + $tm2_wide_space + 1.0}]]
 lappend tm1(VDD) $island
-lappend tm2(VDD) $guard_strip
+lappend tm2(VDD) $island
 lappend landings(VDD) [list $guard $island]
 
 # FINGERS AND STRIPS
@@ -588,7 +592,7 @@ foreach band $band_metal {
 
 # VSS WING
 set wing [list [expr {$clamp_right + $tm1_space}] [lindex $band_metal 0 3] $wing_right [lindex $band_metal end 4]]
-set slot [list $clamp_right [rail_edge $down_low top] $bridge_left [rail_edge $down_high bottom]]
+set slot [list $clamp_right [rail_edge $down_low top] [expr {$wing_right + $tm1_space}] [rail_edge $down_high bottom]]
 set arm_low [list $clamp_right [lindex $middle 3] $wing_right [lindex $slot 1]]
 set arm_high [list $clamp_right [lindex $slot 3] $wing_right [lindex $middle 4]]
 set wing_slots [slots $wing $boundaries $tm1_space [grown [list $down_low $down_high] 1.0]]
@@ -609,10 +613,10 @@ foreach band $band_metal {
 }
 set spine_left [expr {$wing_right + $tm1_space}]
 set spine [list $spine_left $vdd_low [expr {$up_right + $spine_margin}] $vdd_high]
-set hole [rect_grow $landing $bridge_clearance]
+set hole [rect_grow $bridge $bridge_clearance]
 lset hole 0 $wing_right
 lset hole 2 $up_left
-set up_slot_keepout [list $bridge_right [rail_edge $up_low top] \
+set up_slot_keepout [list $up_left [rail_edge $up_low top] \
     [expr {[lindex $up_pad_tm1 2] + $tm1_space}] [rail_edge $up_high bottom]]
 set spine_slots [slots $spine $boundaries $tm1_space [grown [list $up_low $up_high] 1.0]]
 set spine_tm1 [rects_less [list $spine] [concat [list $hole $up_slot_keepout] $spine_slots] 0.0]
