@@ -22,6 +22,7 @@ set poly_contact  0.45   ;# gate edge to poly contact centre, away from the drai
 set poly_space    0.07
 set via           0.19
 set via_space     0.22
+set array_space   0.29   ;# Vn.b1, one direction of an array above 3 x 3
 set via_border    0.005  ;# cut inside a drawn via region
 set via_side      0.01   ;# metal beside a via region
 set endcap        0.05   ;# metal beyond the last cut of a row
@@ -39,6 +40,36 @@ proc label_rect {text layer x1 y1 x2 y2} {
     select area label
     port make
     select clear
+}
+
+# A large via region would get array_space both ways. Single lines need it across only, so they
+# hold about a fifth more cuts on the same plate. Each field runs its lines the way that holds more.
+proc via_field {layers x1 y1 x2 y2} {
+    global via via_space via_border array_space
+    set pitch [expr {$via + $array_space}]
+    set step [expr {$via + $via_space}]
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    set lines_x [expr {int(floor(($width - $via - 2 * $via_border) / $pitch + 1e-6)) + 1}]
+    set lines_y [expr {int(floor(($height - $via - 2 * $via_border) / $pitch + 1e-6)) + 1}]
+    set cuts_x [expr {int(floor(($width - 2 * $via_border + $via_space) / $step + 1e-6))}]
+    set cuts_y [expr {int(floor(($height - 2 * $via_border + $via_space) / $step + 1e-6))}]
+    set upright [expr {$lines_x * $cuts_y >= $lines_y * $cuts_x}]
+    set count [expr {$upright ? $lines_x : $lines_y}]
+    set low [expr {$upright ? $x1 : $y1}]
+    set high [expr {$upright ? $x2 : $y2}]
+    set start [expr {round((($low + $high - ($count - 1) * $pitch) / 2 - $via / 2 - $via_border) * 200) / 200.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set a [expr {$start + $k * $pitch}]
+        set b [expr {$a + $via + 2 * $via_border}]
+        foreach layer $layers {
+            if {$upright} {
+                paint_rect $layer $a $y1 $b $y2
+            } else {
+                paint_rect $layer $x1 $a $x2 $b
+            }
+        }
+    }
 }
 
 proc span {columns size space} {
@@ -160,8 +191,8 @@ foreach x $drains {
 }
 
 # VIA1
-paint_rect via1 $inset $inset [expr {$cell_w - $inset}] [expr {$frame_m2_y0 - $inset}]
-paint_rect via1 $inset [expr {$frame_m2_y1 + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
+via_field via1 $inset $inset [expr {$cell_w - $inset}] [expr {$frame_m2_y0 - $inset}]
+via_field via1 $inset [expr {$frame_m2_y1 + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
 foreach x $drains {
     paint_rect via1 [expr {$x - $drain_via / 2}] [expr {$stripe_y0 + $endcap - $via_border}] \
         [expr {$x + $drain_via / 2}] [expr {$stripe_y1 - $endcap + $via_border}]
@@ -181,17 +212,15 @@ foreach layer {m3 m4 m5} {
 }
 
 # VIA2 TO VIA4
-paint_rect via2 $inset $inset [expr {$cell_w - $inset}] [expr {$rail_top - $inset}]
-paint_rect via2 $inset [expr {$rail_bottom + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
+via_field via2 $inset $inset [expr {$cell_w - $inset}] [expr {$rail_top - $inset}]
+via_field via2 $inset [expr {$rail_bottom + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
 foreach x $drains {
     paint_rect via2 [expr {$x - $drain_via / 2}] [expr {$pad_y0 + $inset}] \
         [expr {$x + $drain_via / 2}] [expr {$pad_y1 - $inset}]
 }
-foreach layer {via3 via4} {
-    paint_rect $layer $inset $inset [expr {$cell_w - $inset}] [expr {$rail_top - $inset}]
-    paint_rect $layer $inset [expr {$rail_bottom + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
-    paint_rect $layer [expr {$pad_x0 + $inset}] [expr {$pad_y0 + $inset}] [expr {$pad_x1 - $inset}] [expr {$pad_y1 - $inset}]
-}
+via_field {via3 via4} $inset $inset [expr {$cell_w - $inset}] [expr {$rail_top - $inset}]
+via_field {via3 via4} $inset [expr {$rail_bottom + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
+via_field {via3 via4} [expr {$pad_x0 + $inset}] [expr {$pad_y0 + $inset}] [expr {$pad_x1 - $inset}] [expr {$pad_y1 - $inset}]
 
 # PORTS
 label_rect PAD metal5 $pad_x0 $pad_y0 $pad_x1 $pad_y1
