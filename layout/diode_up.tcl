@@ -4,12 +4,14 @@ set finger_length      0.8
 set pair_count         7      ;# ng=2 pairs, each sharing one drain stripe
 set source_columns     2      ;# contact columns on a source stripe
 set tap_columns        2      ;# contact columns on the N+ tap ring
-set drain_via_columns  2      ;# Via1 and Via2 columns on a drain stripe
+set drain_via_columns  2      ;# Via1 columns on a drain stripe
+set strap_via_columns  3      ;# Via2 columns on a drain strap
 set rail_plate_height  9.00   ;# VDD plates below and above the fingers, tall for more rail-side vias
-set rail_pullback      1.20   ;# VDD plate edge outside the drain stripe ends
-set pad_inset          0.30   ;# PAD plate edge inside the drain stripe ends
-set strap_gap          0.60   ;# drain strap end to the VDD Metal2
-set pad_overhang       0.30   ;# PAD plate beyond the outer drain straps
+set strap_extension    0.00   ;# drain straps past the Metal1 stripes
+set strap_gap          2.00   ;# drain strap end to the VDD Metal2
+set plate_extension    0.00   ;# PAD plate past the drain straps
+set plate_gap          2.45   ;# PAD plate to the VDD plates, Metal3 to Metal5
+set pad_overhang       0.30   ;# PAD plate beyond the outer drain stripes
 
 # KIT RULES
 set contact       0.16
@@ -86,6 +88,8 @@ set tap_width    [expr {$tap_cont + 2 * $diff_margin}]
 set pair_pitch   [expr {2 * $finger_length + $drain_diff + $source_diff}]
 set drain_via    [expr {[span $drain_via_columns $via $via_space] + 2 * $via_border}]
 set drain_metal  [expr {$drain_via + 2 * $via_side}]
+set strap_via    [expr {[span $strap_via_columns $via $via_space] + 2 * $via_border}]
+set strap_metal  [expr {$strap_via + 2 * $via_side}]
 set source_metal $source_cont
 set poly_end     [expr {$poly_contact + $contact / 2 + $diff_margin}]
 
@@ -98,14 +102,14 @@ set tap_x3   [expr {$gate_x1 + $outer_diff + $tap_space + $tap_width}]
 set tap_x2   [expr {$tap_x3 - $tap_width}]
 set cell_w   [expr {$tap_x3 + $well_margin}]
 
-# y: VDD plate from 0, then tap ring, fingers
-set diff_y0  [expr {$rail_plate_height + $rail_pullback}]
+# y: VDD plate from 0, PAD plate from plate_gap above it, then tap ring, fingers
+set diff_y0  [expr {$rail_plate_height + $plate_gap + $plate_extension + $strap_extension - $diff_margin + $endcap}]
 set diff_y1  [expr {$diff_y0 + $finger_width}]
 set tap_y1   [expr {$diff_y0 - $poly_end - $poly_space}]
 set tap_y0   [expr {$tap_y1 - $tap_width}]
 set tap_y2   [expr {$diff_y1 + $poly_end + $poly_space}]
 set tap_y3   [expr {$tap_y2 + $tap_width}]
-set cell_h   [expr {$diff_y1 + $rail_pullback + $rail_plate_height}]
+set cell_h   [expr {2 * $diff_y0 + $finger_width}]
 
 set drains {}
 set sources [list [expr {$gate_x0 - $contact_gate - $source_cont / 2}]]
@@ -182,12 +186,14 @@ foreach x $drains {
 
 # METAL2
 # The source stripes carry no Metal2, so the drain straps see no VDD beside them.
-set frame_m2_y0 [expr {$stripe_y0 - $strap_gap}]
-set frame_m2_y1 [expr {$stripe_y1 + $strap_gap}]
+set strap_y0 [expr {$stripe_y0 - $strap_extension}]
+set strap_y1 [expr {$stripe_y1 + $strap_extension}]
+set frame_m2_y0 [expr {$strap_y0 - $strap_gap}]
+set frame_m2_y1 [expr {$strap_y1 + $strap_gap}]
 paint_rect m2 0 0 $cell_w $frame_m2_y0
 paint_rect m2 0 $frame_m2_y1 $cell_w $cell_h
 foreach x $drains {
-    paint_rect m2 [expr {$x - $drain_metal / 2}] $stripe_y0 [expr {$x + $drain_metal / 2}] $stripe_y1
+    paint_rect m2 [expr {$x - $strap_metal / 2}] $strap_y0 [expr {$x + $strap_metal / 2}] $strap_y1
 }
 
 # VIA1
@@ -199,12 +205,14 @@ foreach x $drains {
 }
 
 # PLATES, METAL3 TO METAL5
-set rail_top    [expr {$diff_y0 - $rail_pullback}]
-set rail_bottom [expr {$diff_y1 + $rail_pullback}]
+# The PAD plate covers the drain straps end to end and plate_extension beyond, and the VDD plates
+# keep plate_gap from it.
 set pad_x0 [expr {[lindex $drains 0] - $drain_metal / 2 - $pad_overhang}]
 set pad_x1 [expr {[lindex $drains end] + $drain_metal / 2 + $pad_overhang}]
-set pad_y0 [expr {$diff_y0 + $pad_inset}]
-set pad_y1 [expr {$diff_y1 - $pad_inset}]
+set pad_y0 [expr {$strap_y0 - $plate_extension}]
+set pad_y1 [expr {$strap_y1 + $plate_extension}]
+set rail_top    [expr {$pad_y0 - $plate_gap}]
+set rail_bottom [expr {$pad_y1 + $plate_gap}]
 foreach layer {m3 m4 m5} {
     paint_rect $layer 0 0 $cell_w $rail_top
     paint_rect $layer 0 $rail_bottom $cell_w $cell_h
@@ -212,11 +220,11 @@ foreach layer {m3 m4 m5} {
 }
 
 # VIA2 TO VIA4
-via_field via2 $inset $inset [expr {$cell_w - $inset}] [expr {$rail_top - $inset}]
-via_field via2 $inset [expr {$rail_bottom + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
+via_field via2 $inset $inset [expr {$cell_w - $inset}] [expr {min($rail_top, $frame_m2_y0) - $inset}]
+via_field via2 $inset [expr {max($rail_bottom, $frame_m2_y1) + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
 foreach x $drains {
-    paint_rect via2 [expr {$x - $drain_via / 2}] [expr {$pad_y0 + $inset}] \
-        [expr {$x + $drain_via / 2}] [expr {$pad_y1 - $inset}]
+    paint_rect via2 [expr {$x - $strap_via / 2}] [expr {$strap_y0 + $endcap - $via_border}] \
+        [expr {$x + $strap_via / 2}] [expr {$strap_y1 - $endcap + $via_border}]
 }
 via_field {via3 via4} $inset $inset [expr {$cell_w - $inset}] [expr {$rail_top - $inset}]
 via_field {via3 via4} $inset [expr {$rail_bottom + $inset}] [expr {$cell_w - $inset}] [expr {$cell_h - $inset}]
