@@ -4,13 +4,13 @@ set finger_length      0.8
 set pair_count         7      ;# ng=2 pairs, each sharing one drain stripe
 set source_columns     2      ;# contact columns on a source stripe
 set tap_columns        2      ;# contact columns on the N+ tap ring
-set drain_via_columns  2      ;# Via1 columns on a drain stripe
-set strap_via_columns  3      ;# Via2 columns on a drain strap
-set rail_plate_height  9.00   ;# VDD plates below and above the fingers, tall for more rail-side vias
-set strap_extension    0.00   ;# drain straps past the Metal1 stripes
-set strap_gap          2.00   ;# drain strap end to the VDD Metal2
-set plate_extension    0.00   ;# PAD plate past the drain straps
-set plate_gap          2.45   ;# PAD plate to the VDD plates, Metal3 to Metal5
+set drain_via_columns  2      ;# Via1 columns on a drain stripe, a third costs 2 fF at PAD
+set strap_via_columns  3      ;# Via2 columns on a drain strap, no VDD Metal2 beside it
+set rail_plate_height  9.00   ;# VDD plates below and above the fingers, 10 TopVia1 rows in rx_core
+set strap_extension    0.00   ;# drain straps past the Metal1 stripes, over the VDD Metal1 frame
+set strap_gap          2.80   ;# drain strap end to the VDD Metal2
+set plate_extension    0.16   ;# PAD plate past the drain straps, 5.68 um for one more TopVia1 row
+set plate_gap          3.30   ;# PAD plate to the VDD plates, Metal3 to Metal5
 set pad_overhang       0.30   ;# PAD plate beyond the outer drain stripes
 
 # KIT RULES
@@ -206,7 +206,9 @@ foreach x $drains {
 
 # PLATES, METAL3 TO METAL5
 # The PAD plate covers the drain straps end to end and plate_extension beyond, and the VDD plates
-# keep plate_gap from it.
+# keep plate_gap from it. rx_core fits one TopVia1 row per 0.84 um of plate height (n rows from
+# n x 0.84 - 0.22 um), so the PAD plate must stay 5.66 um tall for 6 rows and the VDD plates 8.18 um
+# for 10.
 set pad_x0 [expr {[lindex $drains 0] - $drain_metal / 2 - $pad_overhang}]
 set pad_x1 [expr {[lindex $drains end] + $drain_metal / 2 + $pad_overhang}]
 set pad_y0 [expr {$strap_y0 - $plate_extension}]
