@@ -11,12 +11,10 @@ set gate_overlap      0.5   ;# Metal3 strap into each GATE column
 set slot_length       12.0  ;# in rows, one every 24 um
 
 # The rail plates' TopVia1 rows nearest each PAD plate are left off, because each of them adds up to
-# 0.7 fF at PAD, and the buses stay below 0.04 ohm without them. diode_up's PAD plate takes every row.
-# diode_down's spares one, because with every row its TopMetal1 band reaches past the plate over the
-# finger Metal1 and added about 1 fF at PAD.
+# 0.7 fF at PAD, and the buses stay below 0.04 ohm without them. A PAD plate takes as many rows as
+# keep its TopMetal1 band inside the plate: a band that reaches past it over the finger Metal1 added
+# about 1 fF at PAD.
 set rail_rows_spared  2
-set up_rows_spared    0
-set down_rows_spared  1
 
 # KIT RULES
 set tm1_space       1.64
@@ -422,10 +420,14 @@ proc largest {rects} {
 }
 
 # TopMetal1 band over a PAD plate
-proc pad_band {low high pad spared} {
+proc pad_band {low high pad} {
     global tm1_space tv1_inset
     lassign $pad x1 y1 x2 y2
-    set half [expr {([tv1_height [expr {[tv1_rows [expr {$y2 - $y1}]] - $spared}]] + 2 * $tv1_inset) / 2.0}]
+    set rows [tv1_rows [expr {$y2 - $y1}]]
+    while {$rows > 1 && [tv1_height $rows] + 2 * $tv1_inset > $y2 - $y1 + 1e-6} {
+        incr rows -1
+    }
+    set half [expr {([tv1_height $rows] + 2 * $tv1_inset) / 2.0}]
     set centre [expr {($y1 + $y2) / 2.0}]
     return [list [expr {max([rail_edge $low top] + $tm1_space, $centre - $half)}] \
         [expr {min([rail_edge $high bottom] - $tm1_space, $centre + $half)}]]
@@ -548,8 +550,8 @@ foreach net {VDD VSS PAD} {
 # diode_down's band, kept clear of both diodes' rail metal. The TopMetal2 landing covers the bridge
 # and stops short of the plates, because over a plate it sits beside the rail metal and added about
 # 3 fF at PAD.
-set down_band [pad_band $down_low $down_high $down_pad $down_rows_spared]
-set up_band [pad_band $up_low $up_high $up_pad $up_rows_spared]
+set down_band [pad_band $down_low $down_high $down_pad]
+set up_band [pad_band $up_low $up_high $up_pad]
 set down_pad_tm1 [list [expr {[lindex $down_pad 0] - $tv1_inset}] [lindex $down_band 0] \
     [expr {[lindex $down_pad 2] + $tv1_inset}] [lindex $down_band 1]]
 set up_pad_tm1 [list [expr {[lindex $up_pad 0] - $tv1_inset}] [lindex $up_band 0] \
