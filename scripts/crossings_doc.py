@@ -79,8 +79,10 @@ def main(arguments):
         cells = []
         for name in names:
             if name not in row:
+                # a row that names its corners is not run elsewhere, and that is no miss
+                if corner in specs[name].get("corners", [corner]):
+                    misses.append(f"{name} at {corner}: no value")
                 cells.append("not run")
-                misses.append(f"{name} at {corner}: no value")
                 continue
             value = row[name]
             if within(specs[name], value):

@@ -20,14 +20,14 @@ unit = "ns"
 """
 
 
-def run(tmp_path, values, verdict="SIGNOFF FAIL crossings (not signed off): 1 failed"):
-    config = tmp_path / "crossings.toml"
-    config.write_text(CONFIG)
+def run(tmp_path, values, verdict="SIGNOFF FAIL crossings (not signed off): 1 failed", config=CONFIG):
+    path = tmp_path / "crossings.toml"
+    path.write_text(config)
     table = tmp_path / "values.csv"
     table.write_text(values)
     log = tmp_path / "run.log"
     log.write_text("some check\n" + verdict + "\n")
-    return subprocess.run([sys.executable, str(SCRIPT), str(config), str(table), str(log)],
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), str(table), str(log)],
                           capture_output=True, text=True, cwd=ROOT, timeout=60)
 
 
@@ -64,3 +64,16 @@ def test_unknown_row_fails(tmp_path):
 def test_log_without_verdict_fails(tmp_path):
     result = run(tmp_path, "row,where,value,unit,netlist\nramp_false_trigger,tt,3,uA,schematic\n", verdict="crash")
     assert result.returncode != 0 and "no verdict" in result.stderr
+
+
+def test_row_kept_to_named_corners_is_no_miss_elsewhere(tmp_path):
+    config = tmp_path / "crossings.toml"
+    result = run(tmp_path, "row,where,value,unit,netlist\n"
+                           "ramp_false_trigger,tt_cold_high_supply,4.2,uA,schematic\n"
+                           "clamp_on_time,tt_cold_high_supply,2400,ns,schematic\n"
+                           "ramp_false_trigger,ff_hot_low_supply,3.1,uA,schematic\n",
+                 config=CONFIG.replace('unit = "ns"', 'unit = "ns"\ncorners = ["tt_cold_high_supply"]'))
+    assert result.returncode == 0, result.stderr
+    assert "| ff_hot_low_supply | 3.1 | not run |" in result.stdout
+    assert "- none" in result.stdout
+    assert config.exists()

@@ -48,30 +48,32 @@ Both diodes are drawn as 7 pairs of fingers. Each drain stripe sits between two 
 
 | Cuts | Cont | Via1 | Via2 | Via3 | Via4 |
 |---|---|---|---|---|---|
-| diode_up, PAD side | 112 | 182 | 154 | 360 | 360 |
-| diode_up, VDD side | 580 | 1880 | 1786 | 1786 | 1786 |
-| diode_down, PAD side | 98 | 168 | 154 | 243 | 243 |
-| diode_down, VSS side | 488 | 1480 | 1406 | 1406 | 1406 |
+| diode_up, PAD side | 112 | 182 | 273 | 504 | 504 |
+| diode_up, VDD side | 580 | 2200 | 2090 | 2090 | 2090 |
+| diode_down, PAD side | 98 | 168 | 294 | 392 | 392 |
+| diode_down, VSS side | 488 | 1702 | 1628 | 1628 | 1628 |
 
 | Path resistance (ohm), typical | Cont | Via1 to Via4 | Metal1 | Metal2 |
 |---|---|---|---|---|
-| diode_up, PAD side | 0.152 | 0.158 | 0.011 | 0.009 |
-| diode_up, VDD side | 0.029 | 0.020 | 0.008 | |
-| diode_down, PAD side | 0.174 | 0.186 | 0.010 | 0.008 |
-| diode_down, VSS side | 0.035 | 0.025 | 0.007 | |
+| diode_up, PAD side | 0.152 | 0.118 | 0.011 | 0.005 |
+| diode_up, VDD side | 0.029 | 0.017 | 0.008 | |
+| diode_down, PAD side | 0.174 | 0.130 | 0.010 | 0.005 |
+| diode_down, VSS side | 0.035 | 0.022 | 0.007 | |
 
 | R_sp at 27 C (ohm um) | low | typical | high |
 |---|---|---|---|
-| diode_up (75.6 um) | 15.6 | 29.2 | 50.1 |
-| diode_down (70 um) | 16.6 | 31.2 | 53.9 |
+| diode_up (75.6 um) | 13.6 | 25.7 | 42.6 |
+| diode_down (70 um) | 14.1 | 26.8 | 44.4 |
 
 Only the stripes between the two ends of the fingers count as finger metal. The rail bands above and below the fingers carry the source stripes' current straight up through their own vias, and the 9 um tall rail plates hold several times the PAD side's vias, so the rail side is the smaller part of the path.
+
+The via fields on the plates are drawn as single lines of cuts (0.29 um apart across the line and 0.22 um along it, which the kit's Vn.b1 rule allows, where Magic's own large via regions space cuts 0.29 um both ways). Each PAD plate covers the drain straps end to end, each strap carries three Via2 columns, and the rail metal is pulled back 2 to 3.3 um from the PAD side to give back the capacitance. Before that redraw R_sp read 50.1 (diode_up) and 53.9 ohm um (diode_down) at the high corner, and the steps with their cost are in doc/failures/nd_2kv_stack.md.
 
 The drain contacts and the PAD side's via stack dominate. A drain stripe holds one contact column, because a second column widens the drain diffusion, and its bottom junction, by 0.34 um on every stripe, which costs about 9 fF on diode_down.
 
 The clamp's own contacts, Via1 to Via4 and Metal1 and Metal2 finger stripes are counted the same way on the drawn rail_clamp (geometry script, `rclamp_vdd` and `rclamp_vss`, 2.9 and 2.4 mohm typical, 4.7 and 4.3 mohm at the high corner), and so is the driver's supply tap: the driver and the detector land at the far end of the clamp's VDD bands, which the bus mesh puts 2.0 mohm typical (2.4 mohm high) per ampere of clamp current below the bands' mean (`rtap_vdd`). rx_pad places the tap in series with the clamp as well, which costs the stack about 4 mV at the 2 kV peak and errs high. Together these add about 18 mV at the ss_hot peak. The clamp's Metal3 and Metal4 straps are left out. Current crosses a Metal3 strap for at most about 5 um to the next Via3 field of its own net (the Metal4 straps of each net repeat every 10.6 um), and a 5 um Metal4 strap for at most about a row pitch to a Metal5 band of its net. From those widths and pitches the straps add well under 1 mohm on each side, against 4.7 mohm of cuts and stripes at the high corner.
 
-The cut and metal terms follow the metal's temperature coefficient, tc1 = 3.5e-3 per K, so at 105 C the high-corner values become 64 and 69 ohm um. rx_pad takes the three corner values from cells/rx_pad_geometry.spice, which the same script writes from the drawn top cell, and picks one through the kit's rppd sheet resistance (286, 260 and 234 ohm/sq at res_wcs, res_typ and res_bcs map to high, typical and low). This ties the interconnect corner to a poly sheet. It is a proxy, not a physical correlation, and it is the only corner signal that a deck receives.
+The cut and metal terms follow the metal's temperature coefficient, tc1 = 3.5e-3 per K, so at 105 C the high-corner values become 54 and 57 ohm um. rx_pad takes the three corner values from cells/rx_pad_geometry.spice, which the same script writes from the drawn top cell, and picks one through the kit's rppd sheet resistance (286, 260 and 234 ohm/sq at res_wcs, res_typ and res_bcs map to high, typical and low). This ties the interconnect corner to a poly sheet. It is a proxy, not a physical correlation, and it is the only corner signal that a deck receives.
 
 Two effects are left out. The script counts every cut of a net in parallel, which assumes the current spreads evenly over the stripes, and diode_up's n-well tap is a ring around the fingers, so the base current of its gate-bounded path crosses up to about 10 um of well. Both make the figures above optimistic.
 

@@ -50,6 +50,65 @@ With every term in, the drawn pad of attempt 3 reads PS 3.953 V and ND 4.130 V a
 
 R_sp of diode_down is the largest term that the layout sets, and within it the PAD-side Via1 to Via4 (about 640 mV at the high corner and 105 C) and the drain contacts (about 350 mV). The junction terms rest on an estimate (doc/spreading_resistance.md), and 20 % of their excess moves ND by 78 mV (`make sensitivity`, same commit). The clamp, widened in attempt 2, costs the ramp row about 0.1 uA per mm and buys about 12 mV per 1.4 mm, so it comes last.
 
+## Attempts on the PAD side
+
+Each at ss_hot with every term in, on the extracted leaves. The capacitance is the pad's, from
+`signoff sim signoff/rx_pad.toml pad_cap --corner ss_hot` (118.6 fF before attempt 5 is the
+redrawn diode_down's figure with the old landing), and rx_core's core_pad_capacitance from
+`signoff run signoff/rx_core.toml`.
+
+4. The landing across the gap between the two plate bands, every PAD TopVia1 row, on the diodes of
+   attempt 3 (MOS behind R_sp, no clamp metal or tap yet): strap to diode_down 0.0977 ohm at the
+   high corner against 0.1245, PS 3.899 V, ND 4.078 V, rx_core 118.15 fF. Not kept at first,
+   because on the taller diode_down plate of attempt 5 the same code gave 8.84 fF of outside metal
+   against 7.83 fF: with every row the TopMetal1 band reached past the plate over the finger
+   Metal1.
+5. diode_down's PAD side redrawn, in steps judged in mV at 1.22 A (high corner, 105 C) per fF at
+   PAD: Via3 and Via4 in single lines, 243 to 297 cuts a level at no cost; the PAD plate over the
+   drain straps end to end (68 mV/fF); straps 0.36 um longer with three Via2 columns (about
+   55 mV/fF); the VSS Metal2 and plates pulled back from the PAD side (gives back 1.3 fF for 10 mV);
+   and the VSS plates carried further out so that rx_core still lands 11 TopVia1 rows on them.
+   PAD-side Via1 to Via4 fall from 0.414 to 0.289 ohm at the high corner (30 %), and the taller
+   PAD plate takes two more TopVia1 rows. With the landing as before: PS 3.950 V, ND 3.855 V
+   (`make stack`), pad 118.6 fF, rx_core 119.53 fF. Rejected steps: one more Via1 row (19 mV/fF),
+   the PAD plate over the VSS Metal1 frame (24 mV/fF, and diode_down_cap past its 45 fF at 1 um).
+6. rx_core's landing of attempt 4 with one TopVia1 row spared on diode_down's taller plate: strap
+   to diode_up 0.0942 ohm, to diode_down 0.0816 ohm, outside metal 7.53 fF, PS 3.909 V, ND 3.851 V,
+   pad 118.31 fF, rx_core 119.15 fF. Taller bridges (6.5 to 8 um) cut both straps by up to 15 mohm
+   but added 0.9 to 3.1 fF and were not kept.
+7. diode_up's PAD side redrawn as diode_down's: single-line via fields at no cost, the PAD plate
+   over the straps end to end and three Via2 columns (70 and 79 mV/fF), the VDD metal pulled back
+   2.8 and 3.3 um (gives back 2.2 fF), and a plate 0.16 um past the straps for a sixth TopVia1 row
+   (about 125 mV/fF). R_sp 50.1 to 42.6 ohm um at the high corner. rx_core gives each PAD plate the
+   TopVia1 rows whose band stays inside it.
+
+The stack of attempt 7 at the 1.218 A peak at ss_hot (`make stack` on commit
+c29fd18):
+
+| Term | PS (mV) | ND (mV) |
+|---|---|---|
+| pad strap | 118 | 126 |
+| diode R_sp | 875 | 984 |
+| junction, ideal and high injection | 1185 | 1165 |
+| junction, flooded base | 189 | 214 |
+| buses, tap and clamp metal | 118 | 118 |
+| rail_clamp VDS | 1243 | 1243 |
+| pad | 3726 | 3849 |
+
+rx_core reads 117.94 fF at ss_hot (`signoff run signoff/rx_core.toml`), below the 118.4 fF of
+attempt 3. The straps stay above the plan's 0.1 V: the plates' TopVia1 (4 ohm a cut at the high
+corner) and the TopMetal1 along each plate set a floor near 0.05 ohm each, and every taller bridge
+tried cost more than a femtofarad.
+
+## Landing interface
+
+The straps start on the landing's TopMetal1, so the bond pad must meet the landing on TopMetal1 as
+well as TopMetal2 (the kit's bondpad cell stacked down to TopMetal1). The landing holds 18 TopVia2.
+A bond pad on TopMetal2 alone would put them in series with both straps, 0.122 ohm at the high
+corner (geometry script, `landing_tv2_ohm_high`), about 0.19 V more on PS and ND at ss_hot. That
+case is not simulated.
+
 ## Status
 
-nd_2kv stays in signoff/pending with 4.07 V as drawn and 4.05 V as the best figure. The limit is not eased.
+nd_2kv is met at every corner in the run named in the README, 3.849 V at ss_hot, and leaves
+signoff/pending. PS and ND at ss_hot both hold the plan's 3.9 V target. No limit was eased.
