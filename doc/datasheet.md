@@ -248,7 +248,7 @@ and are not sign-off figures.
 
 - ![2 kV zaps at ss_hot](plots/zaps_ss_hot.png) Both 2 kV zaps (PS and ND) at ss_hot, with PAD, the floating rail and GATE.
 - ![On-time at tt](plots/on_time_tt.png) The clamp on-time step at tt (0 to 1.2 V in 5 ns through 10 ohm).
-- ![Pad capacitance against pad voltage](plots/pad_cap_vs_v.png) PAD capacitance over 0 to 1.2 V. The row is judged at 0.6 V. At ss_hot the sweep rises from about 0.9 V, where the pad nears the 1.08 V rail, to 120.3 fF at 1.2 V, 0.3 fF above the 120 fF that the row holds at 0.6 V (117.9 fF there), in the `make plots` run on commit 183e01f that drew this plot. The taller PAD plates of the redrawn diodes add their junction-free metal at every bias, and the rise above 0.9 V is diode_up's junction as the pad nears the rail.
+- ![Pad capacitance against pad voltage](plots/pad_cap_vs_v.png) PAD capacitance over 0 to 1.2 V. The row is judged at 0.6 V. At ss_hot the sweep rises from about 0.9 V, where the pad nears the 1.08 V rail, to 120.3 fF at 1.2 V, 0.3 fF above the 120 fF that the row holds at 0.6 V (117.9 fF there), in the `make plots` run on commit 183e01f that drew this plot. A receiver biased near the rail at ss_hot sees that figure, not the row's.
 - ![Bandwidth at tt](plots/bandwidth_tt.png) Response from a 50 ohm source with 100 fF on PAD at tt.
 - ![Leakage at 105 C](plots/leakage_105c.png) PAD current over 0 to 1.2 V at 105 C.
 - ![4 kV zaps on the model](plots/model_4kv_ss_hot.png) The 4 kV PS and ND zaps from the model at ss_hot, the corner where they pass 5.3 V.
