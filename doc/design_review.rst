@@ -336,4 +336,9 @@ its decks node by node, and DR31 to DR34 from the review of the plan for the wor
      - The geometry script checks every cut and stripe at the 2 kV peak; the per-pulse limits
        come with the TLP benches, later work.
      - Not covered yet: tlp stands in signoff/pending.
-
+   * - DR35
+     - Every corner takes wiring capacitance from Magic's typical extraction. The
+       maximum-capacitance style puts the pad above 120 fF at ss_hot and ss_cold.
+     - moderate
+     - None. The row is met on the project's extraction, as the datasheet states.
+     - pad_cap at every corner.

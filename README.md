@@ -22,16 +22,19 @@ rx_pad simulates each leaf from its own extraction. A Verilog-A model of the dio
 its trigger (models/), fitted at each corner on the extracted leaves, carries the 4 kV record.
 
 The datasheet for a designer who places the pad is doc/datasheet.md: ports, operating range,
-every row at every corner, the model, the main curves and the open items.
+every row at every corner, the model, the main curves and the open items. Every extracted figure
+takes its wiring capacitance from Magic's typical extraction style at every corner, where the cap
+setting moves only the MIM capacitor.
 
 ## Results
 
 Each row of the specification at each corner, from one `signoff run signoff/rx_pad.toml`. The
 configuration is of kind models; its leaves are simulated from the merged Magic extraction of their
 drawn layouts, and the Source column says so for every row; the model's rows say model. Every row
-of the specification is met at every corner. The run ends SIGNOFF OPEN because the planted fault
-detector_rc_swapped, a listed miss, stands in signoff/pending, and the 4 kV stretch rows miss 5.0 V
-at ss_hot on the model, which gates nothing and is listed there too. The leakage bench runs at 105 C at every corner's process and supply, and standby_every_corner is a recorded row of
+of the pad's specification is met at every corner. The run ends SIGNOFF OPEN because the planted
+fault detector_rc_swapped, a listed miss, stands in signoff/pending, the 4 kV stretch rows miss 5.0 V
+at ss_hot on the model, which gates nothing and is listed there too, and the test mux's five
+select-logic rows stand there as not built yet. The leakage bench runs at 105 C at every corner's process and supply, and standby_every_corner is a recorded row of
 the project's own that gates nothing.
 
 <!-- results: begin -->
